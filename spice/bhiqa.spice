@@ -1,0 +1,74 @@
+* bhiqa gated active quenching and reset channel
+.include ../build/netlist/sense.spice
+.include ../build/netlist/lvlshift.spice
+.include ../build/netlist/hlshift.spice
+.include ../build/netlist/qdrv.spice
+.include ../build/netlist/rdrv.spice
+.include ../build/netlist/holdoff.spice
+.include ../build/netlist/rdelay.spice
+.include ../build/netlist/srlatch.spice
+
+.subckt bhiqa anode vq vqd vql vdd vss gate range ctrls ctrlq ctrlr count
+
+* input buffers
+xgatebuf gated gate vdd vss sg13g2_buf_2
+xrangebuf ranged range vdd vss sg13g2_buf_1
+
+* sense stage
+xsense anode pass hold ctrls det vpass vqd vdd vss sense
+
+* L1: set by det while armed, reset by Q3 or gate
+xs1 set1 det hold vdd vss sg13g2_nor2_1
+xr1 reset1 q3 gated vdd vss sg13g2_or2_1
+xl1 set1 reset1 q1 q1b vdd vss srlatch
+xcount count q1 vdd vss sg13g2_buf_2
+
+* hold-off
+xholdoff q1 eq ctrlq ranged vdd vss holdoff
+
+* quench command: qcmd = gate + Q1 !Eq, L2 set = qcmd !Q3, L2 reset = !qcmd !qoff.
+* L2 is reset only once the quench has been reported on, so a short gate pulse still gives hlshift a
+* whole on and off cycle and lvlshift never sees its reset inside its own set pulse.
+xactive active q1b eq vdd vss sg13g2_nor2_1
+xcommand command_n gated active vdd vss sg13g2_nor2_1
+xreset2 reset2 gated active qoff vdd vss sg13g2_nor3_2
+xset2 set2 command_n q3 vdd vss sg13g2_nor2_2
+
+* L2 and the high side
+xlvlshift set2 reset2 q2 q2b vqd vql vss lvlshift
+xqdrv q2 qgate anode vq vqd vql vss qdrv
+xhlshift qgate qoff vqd vql vpass vdd vss hlshift
+
+* L3: reset phase, ended by Er or gate
+xr3 reset3 er gated vdd vss sg13g2_or2_1
+xl3 set3 reset3 q3 q3b vdd vss srlatch
+xrdelay q3 er ctrlr vdd vss rdelay
+xrdrv q3 anode vdd vss rdrv
+
+* L5 records that the quench has been reported on since the last reset, and L3 is set by qoff only
+* then, so each quench ends in exactly one reset and never before the quench pMOS is seen off
+xqoffb qoffb qoff vdd vss sg13g2_inv_1
+xl5 qoffb q3 seen seenb vdd vss srlatch
+xset3 set3 qoffb seenb vdd vss sg13g2_nor2_1
+
+* L4: armed from the start of a reset until the quench or gate is next asserted. The pass switch and
+* clamp follow it, not qoff, which would arm a charged anode after a gate window.
+xr4 reset4 qoffb gated vdd vss sg13g2_or2_1
+xl4 q3 reset4 armed armedb vdd vss srlatch
+
+* pass = !Q1 !gate armed, clamp = Q1 + Q3 + gate + !armed
+xpass pass q1 gated armedb vdd vss sg13g2_nor3_1
+xhold hold q1 q3 gated armedb vdd vss sg13g2_or4_1
+
+* wire estimates
+xcanode anode vss cparasitic C=30f
+xcdet det vss cparasitic C=3f
+xcq1 q1 vss cparasitic C=5f
+xcq3 q3 vss cparasitic C=5f
+xcqoff qoff vss cparasitic C=3f
+xcarmed armed vss cparasitic C=3f
+xcset2 set2 vss cparasitic C=3f
+xcreset2 reset2 vss cparasitic C=3f
+xcpass pass vss cparasitic C=3f
+xchold hold vss cparasitic C=3f
+.ends bhiqa

@@ -1,0 +1,3 @@
+* a header without the quench supply
+.temp 27
+.param vdd=1.2

@@ -1,0 +1,117 @@
+# Dead-time model
+
+The Python package `model/` predicts the hold-off and the dead time of the channel from simulations of its blocks at
+the same corner, and the count loss that the dead time causes. No parameter is typed in: every one is measured by the
+command bench (`python3 -m model.bench`) in ngspice runs of the cells that `signoff/bhiqa.toml` lists, through the
+corner's own header. The bench then simulates the whole channel at four settings and reports how far the model is
+from the transistors, which the specification's model-agreement row limits to 10% at every corner.
+
+## Hold-off
+
+The hold-off cell charges its timing node `cap` from the charging pMOS M3 (gate on ControlQ) and the floor pMOS M4
+through the start switch M5, and `out` rises when `cap` crosses the trip voltage of the NAND that follows.
+
+    T_holdoff = (C(range) * V_trip - Q_start(ctrlq)) / I(ctrlq) + t_delay
+
+| symbol | meaning | block run | measured as |
+|---|---|---|---|
+| V_trip | trip voltage of `cap` | `holdoff_trip`, DC sweep of `cap` with `in` high | `cap` where `out` crosses vdd/2 |
+| I(ctrlq) | charging current, floor included | `holdoff_current`, DC sweep of ctrl in 5 mV steps, `cap` held at V_trip/2 | current into the source that holds `cap` |
+| C(short), C(long) | capacitance of `cap` in each range | `holdoff_capacitance`, `cap` ramped from 0 V to V_trip in 2 ns and held for 12 ns, ctrl at 0 V | charge of the ramp beyond the charging current, over V_trip |
+| Q_start(ctrlq) | charge moved onto `cap` when the start switch closes | `holdoff_start`, one cell for each 0.1 V of ctrl, `cap` held at 0 V, `in` rising | charge into the holding source beyond the steady current |
+| t_delay | the cell's own delay | `holdoff_delay`, the cell running at ctrl 0 V, short range | `in` to M5 gate at vdd/2, plus `cap` at V_trip to `out` at vdd/2 |
+
+The current is interpolated in its logarithm (monotone cubic), because it falls exponentially once ControlQ brings
+M3 below threshold. It changes by at most about 4% while `cap` moves from 0 V to V_trip, so its value at V_trip/2
+stands for the whole ramp.
+
+Q_start is needed because the node between M3 and M5 sits at vdd while the cell is idle, and the 50 um gate of the
+floor pMOS makes it a capacitance of about 30 fF. When M5 closes that charge moves onto `cap`, which is about 10% of
+the charge to the trip point in the short range. Without the term the model reads 10% long in the short range.
+
+The capacitance ramp runs at ctrl 0 V so that the node between M3 and M5 stays at its running voltage, and the
+charging current at each node voltage (from the `holdoff_trip` sweep) is taken out of the source current. The node
+is held 12 ns after the ramp because the long capacitor charges through the range switch M7.
+
+Every cell in these runs is driven by a kit inverter, its range input by a second one, and its output is loaded by
+a kit NOR2 input, as in the channel. The timing node is held by a voltage source on the internal node `cap`.
+
+## Dead time
+
+    T_dead = t_detect + T_holdoff(ctrlq, range) + t_nonoverlap + max(T_reset + t_arm, t_discharge)
+
+The fixed part, T_fixed = t_detect + t_nonoverlap + t_arm, and the reset time come from two runs of parts of the
+channel. No term is a typed-in constant. Each run takes its instances (cells, glue gates and wire estimates) by name
+from `spice/bhiqa.spice`, so the runs follow the channel as it changes, and drives the nodes at the edge of that
+part from sources through kit inverters. Before simulating, the bench checks against the cell symbols' pin
+directions that every input of the part is driven, and stops otherwise. The bench diode of `benches/spad.spice`
+loads the anode. ControlR is 0 V and ControlS 0.45 V throughout.
+
+| term | interval | run |
+|---|---|---|
+| t_detect | photon onset to Q1 at vdd/2 | `detect`: the front end alone (sense cell, L1 with its set and reset gates, the loads of Q1, and rdrv and qdrv held off on the anode) |
+| t_nonoverlap | Eq to Q3 at vdd/2 | `quench_off`: the channel without its input buffers, the set gate of L1 and the hold-off cell. A set pulse into L1 starts a quench, and a source in place of Eq ends it and falls with Q1 |
+| T_reset | Q3 to Er at vdd/2 | `quench_off`, the reset cell in place at ctrlr 0 V |
+| t_arm | Er to the clamp (hold) falling through vdd/2 | `quench_off` |
+| t_discharge | Q3 to the anode staying within 50 mV of ground | `quench_off` |
+
+The two lists of instances are in `model/blocks.py`. A listed instance that is missing from `spice/bhiqa.spice`
+stops the bench, as does an input left without a driver.
+
+The channel is armed at the later of the clamp release and the anode settling, so the release term is the larger
+of T_reset + t_arm and t_discharge. The reset cell is sized to outlast the discharge at every corner, so the first
+term normally wins.
+
+## Count loss
+
+The channel is a non-paralysable counter: a photon that arrives in dead time is lost and does not extend it. With
+the true photon rate n and the dead time τ, the counted rate m and its correction are
+
+    m = n / (1 + n * τ)
+    n = m / (1 - m * τ)
+
+`model.counting` holds `measured_rate`, `true_rate` and `count_loss` (the share of photons lost, n τ / (1 + n τ)),
+which take numbers or numpy arrays. The correction has no solution once m τ reaches 1 and raises `ValueError` there.
+The dead time to use is the one that the model predicts for the ControlQ setting and range in use, for example
+
+    from model import measured_rate, true_rate
+    counted = measured_rate(40e6, 12.5e-9)
+    photons = true_rate(counted, 12.5e-9)
+
+## Command bench
+
+`signoff sim signoff/bhiqa.toml model --corner CORNER` runs `python3 -m model.bench` once per corner. The bench
+writes its decks into `$SIGNOFF_DIR`, each including `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST` and the kit's standard
+cells, and runs them with `ngspice -b` one at a time. It leaves every deck, log and `wrdata` table there.
+
+After the block runs it simulates the channel (`spice/bhiqa.spice` without its `.include` lines, driven by
+`benches/harness.spice` and `benches/spad.spice`) at ControlQ 0 V and 0.6 V in both ranges. A gate window until
+10 ns starts the channel from a defined state and one photon arrives at 30 ns. The dead time is measured as in the
+channel testbench, from the photon edge to the later of the clamp (`xdut.hold`) falling and the anode settling
+within 50 mV of ground. Each run lasts 1.5 times the model's dead time plus 20 ns, so a channel that misses the model
+by more than half does not arm in the run and the bench fails. The time step is at most 0.2 ns, and a source whose
+corners fall every 20 ps forces fine steps through the first 16 ns, because with coarse steps there the high-to-low
+translator can miss the start-up edges and the channel never arms.
+
+| figure | unit | meaning |
+|---|---|---|
+| dead_time_error_pct | % | worst of the four \|model - transistors\| / transistors |
+| model_RANGE_MVmv_ns, transistor_RANGE_MVmv_ns | ns | the four dead times, for example `model_long_600mv_ns` |
+| trip_v, cap_short_pf, cap_long_pf | V, pF | V_trip and C(range) |
+| current_0mv_ua, current_600mv_ua | uA | I(ctrlq) |
+| start_charge_0mv_fc, start_charge_600mv_fc | fC | Q_start(ctrlq) |
+| holdoff_delay_ns, detect_ns, nonoverlap_ns, reset_ns, arm_ns, discharge_ns | ns | t_delay and the dead-time terms |
+| fixed_ns | ns | T_fixed |
+
+The bench exits with status 1 and prints the reason on stderr when a run fails (an ngspice error or non-zero exit,
+a missing or garbled table) or when a figure cannot be measured (an edge that never comes, an anode that never
+settles, a clamp that is held again before the run ends).
+
+## Limits
+
+The model-agreement row compares the model with the channel, not with the requirement. A fault inside the hold-off
+cell moves the model's parameters and the channel together, so that row does not catch it. The hold-off rows do.
+
+ControlR is 0 V in every run. The reset time is not modelled against ControlR.
+
+Mismatch is not modelled. The bench runs the nominal sample of each corner.
