@@ -2,7 +2,7 @@ bhiqa gate: gate windows against photons
 .include ../spice/bhiqa.spice
 .include spad.spice
 .include harness.spice
-.param ctrls_v = 0.45 ctrlq_v = 0
+.param ctrls_v = 0.6 ctrlq_v = 0
 
 * a long reset from 175 ns to 200 ns, so that gate rises inside the reset at every corner, and the
 * minimum reset again well before that window ends
@@ -26,7 +26,7 @@ vphoton photon 0 pwl(0 0
 
 .control
 save v(count) v(vdd) v(gate) v(anode) v(xdut.hold)
-tran 10p 250n
+tran 50p 250n
 meas tran vdd_level find v(vdd) at=1n
 let logic_mid = vdd_level / 2
 let counting = v(count) gt logic_mid

@@ -1,7 +1,7 @@
 bhiqa jitter: an estimate from .noise at the sense node over its slope at the trip point
 .include ../build/netlist/sense.spice
 .include spad.spice
-.param ctrls_v = 0.45
+.param ctrls_v = 0.6
 
 * ngspice has no periodic noise analysis and its devices are silent in transient, so the jitter is
 * the sense node's integrated noise at the trip point divided by the node's slope there
@@ -24,7 +24,7 @@ xdut anode pass hold ctrls det vpass vqd vdd 0 sense
 xdetload set1 det hold vdd 0 sg13g2_nor2_1
 
 * noise: a second copy with its anode forced to the trip point, pass on, clamp released
-vforce forced 0 0
+vforce forced 0 dc 0 ac 1
 vnhold_n nhold_n 0 {vdd}
 xnholddrive nhold nhold_n vdd 0 sg13g2_inv_1
 xnoise forced pass nhold ctrls ndet nvpass vqd vdd 0 sense
@@ -39,6 +39,7 @@ meas dc trip_v find v(xnoise.sense) when v(ndet)=$&half fall=1
 set anode_trip = "$&anode_trip"
 set trip = "$&trip_v"
 
+delete all
 alter vforce dc = $anode_trip
 noise v(xnoise.sense) vforce dec 20 1k 100g
 setplot noise2
@@ -47,9 +48,13 @@ set noise = "$&noise_v_rms"
 
 save v(xdut.sense)
 tran 2p 20n
-meas tran slope_v_per_s deriv v(xdut.sense) when v(xdut.sense)=$trip rise=1
-let jitter_ps_rms = $noise / slope_v_per_s * 1e12
+let below = $trip - 0.02
+let above = $trip + 0.02
+meas tran below_at when v(xdut.sense)=$&below rise=1
+meas tran above_at when v(xdut.sense)=$&above rise=1
+let slope_v_per_ns = 0.04 / (above_at - below_at) * 1e-9
+let jitter_ps_rms = $noise / slope_v_per_ns * 1e3
 let noise_uv_rms = $noise * 1e6
-print noise_uv_rms jitter_ps_rms
+print noise_uv_rms slope_v_per_ns jitter_ps_rms
 .endc
 .end

@@ -2,7 +2,7 @@ bhiqa power: both 1.2 V domains at 10 Mcounts/s
 .include ../spice/bhiqa.spice
 .include spad.spice
 .include harness.spice
-.param ctrls_v = 0.45 ctrlq_v = 0
+.param ctrls_v = 0.6 ctrlq_v = 0
 vctrlr ctrlr_source 0 0
 rctrlr ctrlr_source ctrlr 1k
 
@@ -12,7 +12,7 @@ vphoton photon 0 pulse(0 1 30n 20p 20p 180p 100n)
 
 .control
 save v(vdd) v(vqd) v(vql) i(vvdd) i(vvqd) i(vvql) v(count)
-tran 10p 330n
+tran 50p 330n
 let logic = -(v(vdd) * i(vvdd) + v(vqd) * i(vvqd) + v(vql) * i(vvql))
 meas tran logic_power avg logic from=125n to=325n
 meas tran counts_seen pp v(count) from=125n to=325n

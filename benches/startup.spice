@@ -2,7 +2,7 @@ bhiqa start-up: supplies ramped in both orders with gate high
 .include ../spice/bhiqa.spice
 .include spad.spice
 .param vql = {vq - vdd}
-.param ctrls_v = 0.45
+.param ctrls_v = 0.6
 
 * one channel with vdd first, one with vq first; gate falls at 300 ns
 vcathode cathode 0 22
@@ -40,7 +40,7 @@ xdut_b anode_b vq_b vq_b vql_b vdd_b 0 gate_b range_b ctrls ctrlq ctrlr count_b 
 .control
 save v(vdd_a) v(vq_a) v(anode_a) v(count_a) v(xdut_a.q3) v(xdut_a.pass) v(xdut_a.hold)
 + v(vdd_b) v(vq_b) v(anode_b) v(count_b) v(xdut_b.q3) v(xdut_b.pass) v(xdut_b.hold)
-tran 20p 320n
+tran 50p 320n
 meas tran vdd_level find v(vdd_a) at=290n
 meas tran vq_level find v(vq_a) at=290n
 let logic_mid = vdd_level / 2

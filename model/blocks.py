@@ -223,6 +223,8 @@ xcountload count_n count vdd 0 sg13g2_inv_1
 
 def measure_quench_off(table, vdd, vq):
     time, half = table["time"], vdd / 2
+    if value_at(time, table["v(hold)"], Q1_RISE) > half:
+        raise MeasurementError("the channel did not arm after the gate window")
     expired = crossing(time, table["v(expired)"], half, "rise")
     if value_at(time, table["v(anode)"], expired) < 0.9 * vq:
         raise MeasurementError("the quench pMOS did not hold the anode at vq before the hold-off ended")

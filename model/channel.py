@@ -3,7 +3,7 @@ import numpy as np
 from . import spice
 from .blocks import CTRLS, SETTLE_BAND, control_block
 from .netlist import subcircuit
-from .waveform import MeasurementError, crossing, settling
+from .waveform import MeasurementError, crossing, settling, value_at
 
 ONSET = 30e-9
 GATE_FALL = 10e-9
@@ -31,8 +31,8 @@ vgate gate_n 0 pwl(0 0 {GATE_FALL:g} 0 {GATE_FALL + 0.1e-9:g} {{vdd}})
 vrange range_n 0 {range_level}
 vphoton photon 0 pwl(0 0 {ONSET:g} 0 {ONSET + 20e-12:g} 1 {ONSET + 200e-12:g} 1 {ONSET + 220e-12:g} 0)
 
-* The corners of this source force a time point every {GRID_STEP * 1e12:g} ps until {GRID_END * 1e9:g} ns. With longer steps
-* the high-to-low translator can miss the edges of the start-up, and the channel never arms.
+* The corners of this source force a time point every {GRID_STEP * 1e12:g} ps until {GRID_END * 1e9:g} ns. With 50 ps
+* steps there the channel can fail to arm after the gate window.
 vgrid grid 0 pwl({grid})
 rgrid grid 0 1meg
 """ + control_block("save v(photon) v(xdut.hold) v(anode)", f"tran 20p {stop:g} 0 {step:g}",
@@ -47,6 +47,8 @@ def measure(table, vdd):
     """Photon onset to the later of the clamp release and the anode settling within 50 mV of ground."""
     time, hold = table["time"], table["v(xdut.hold)"]
     onset = crossing(time, table["v(photon)"], 0.5, "rise")
+    if value_at(time, hold, onset) > vdd / 2:
+        raise MeasurementError("the channel was not armed when the photon arrived")
     released = crossing(time, hold, vdd / 2, "fall", after=onset)
     if hold[-1] > vdd / 2:
         raise MeasurementError("the clamp is held again when the run ends")

@@ -99,7 +99,7 @@ def quench_off_table(discharge_tau, anode_high=2.5):
     anode = np.where(time < 17.7e-9, anode_high, 2.5 * np.exp(-(time - 17.7e-9) / discharge_tau))
     return {"time": time, "v(expired)": edge(time, 16e-9) - edge(time, 17.9e-9),
             "v(q3)": edge(time, 17.6e-9) - edge(time, 19.4e-9), "v(er)": edge(time, 19.1e-9),
-            "v(hold)": edge(time, 10e-9) - edge(time, 19.5e-9), "v(anode)": anode}
+            "v(hold)": edge(time, 10.3e-9) - edge(time, 19.5e-9), "v(anode)": anode}
 
 
 def test_quench_off_and_reset():
@@ -119,6 +119,13 @@ def test_quench_off_with_a_slow_discharge():
 def test_quench_off_needs_a_charged_anode():
     with pytest.raises(MeasurementError):
         blocks.measure_quench_off(quench_off_table(0.2e-9, anode_high=1.5), VDD, 2.5)
+
+
+def test_quench_off_needs_an_armed_start():
+    table = quench_off_table(0.2e-9)
+    table["v(hold)"] = VDD - edge(table["time"], 19.5e-9)
+    with pytest.raises(MeasurementError):
+        blocks.measure_quench_off(table, VDD, 2.5)
 
 
 def test_quench_off_needs_a_reset():

@@ -30,6 +30,13 @@ def test_clamp_held_again_fails():
         channel.measure(run(42e-9, 39e-9, held_again=True), VDD)
 
 
+def test_not_armed_at_the_photon_fails():
+    table = run(42e-9, 39e-9)
+    table["v(xdut.hold)"] = np.where(table["time"] < 42e-9, VDD, 0.0)
+    with pytest.raises(MeasurementError):
+        channel.measure(table, VDD)
+
+
 def test_no_release_within_the_run_fails():
     with pytest.raises(MeasurementError):
         channel.measure(run(90e-9, 39e-9), VDD)

@@ -25,9 +25,10 @@ The current is interpolated in its logarithm (monotone cubic), because it falls 
 M3 below threshold. It changes by at most about 4% while `cap` moves from 0 V to V_trip, so its value at V_trip/2
 stands for the whole ramp.
 
-Q_start is needed because the node between M3 and M5 sits at vdd while the cell is idle, and the 50 um gate of the
-floor pMOS makes it a capacitance of about 30 fF. When M5 closes that charge moves onto `cap`, which is about 10% of
-the charge to the trip point in the short range. Without the term the model reads 10% long in the short range.
+Q_start is needed because the node between M3 and M5 sits at vdd while the cell is idle, and the 50 um long gate of
+the floor pMOS adds a large capacitance to it. When M5 closes that charge moves onto `cap`. It is 8 to 20 fC over the
+corners, 6% to 18% of the charge to the trip point in the short range, and without the term the model reads long by
+about as much.
 
 The capacitance ramp runs at ctrl 0 V so that the node between M3 and M5 stays at its running voltage, and the
 charging current at each node voltage (from the `holdoff_trip` sweep) is taken out of the source current. The node
@@ -89,9 +90,10 @@ After the block runs it simulates the channel (`spice/bhiqa.spice` without its `
 10 ns starts the channel from a defined state and one photon arrives at 30 ns. The dead time is measured as in the
 channel testbench, from the photon edge to the later of the clamp (`xdut.hold`) falling and the anode settling
 within 50 mV of ground. Each run lasts 1.5 times the model's dead time plus 20 ns, so a channel that misses the model
-by more than half does not arm in the run and the bench fails. The time step is at most 0.2 ns, and a source whose
-corners fall every 20 ps forces fine steps through the first 16 ns, because with coarse steps there the high-to-low
-translator can miss the start-up edges and the channel never arms.
+by more than half does not arm in the run and the bench fails, as it does when the channel is not armed at the
+photon. The time step is at most 0.2 ns. A source whose corners fall every 20 ps holds the step to 20 ps through the
+start-up (the first 16 ns), and the `quench_off` run uses 20 ps steps throughout, because with 50 ps steps the
+channel failed to arm after the gate window at ff_hot (L3 stayed unset with its set input high).
 
 | figure | unit | meaning |
 |---|---|---|
