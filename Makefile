@@ -25,10 +25,10 @@ typ: netlists
 	python3 tools/plot_cycle.py build/signoff/bhiqa.sim.channel/spec/channel/tt/channel.dat doc/channel_cycle.png
 
 corners: netlists
-	for corner in tt ss_cold ff_hot; do $(SIM) channel --corner $$corner || exit 1; done
+	$(SIM) channel --corner tt,ss_cold,ff_hot -j 3
 
 holdoff: netlists
-	for corner in tt ss_cold ff_hot; do $(SIM) holdoff --corner $$corner || exit 1; done
+	$(SIM) holdoff --corner tt,ss_cold,ff_hot -j 3
 
 # every configuration but the locked limits, each judged by its own last line
 signoff: netlists
@@ -39,7 +39,7 @@ signoff: netlists
 	done; exit $$status
 
 check: netlists
-	@if ls model/*.py tests/*.py >/dev/null 2>&1; then python3 -m pytest -q tests; fi
+	python3 -m pytest -q tests
 	$(MAKE) signoff
 	@echo "signoff/pending:"
 	@cat signoff/pending
@@ -47,14 +47,14 @@ check: netlists
 layout drc lvs pex:
 	@echo "make $@: the drawn core (sense, lvlshift, hlshift, qdrv, rdrv) is not laid out yet"; exit 1
 
-model:
-	@echo "make model: the Python model is not built yet"; exit 1
+model: netlists
+	$(SIM) model --corner tt,ss_cold,ff_hot -j 3
 
 datasheet:
 	@echo "make datasheet: the datasheet is not built yet"; exit 1
 
 long:
-	@echo "make long: the long records need the model, which is not built yet"; exit 1
+	@echo "make long: the long records are not written yet"; exit 1
 
 clean:
 	rm -rf build

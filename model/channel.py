@@ -1,7 +1,7 @@
 import numpy as np
 
 from . import spice
-from .blocks import CTRLS, SETTLE_BAND, control_block
+from .blocks import CHANNEL, CTRLS, SETTLE_BAND, control_block
 from .netlist import subcircuit
 from .waveform import MeasurementError, crossing, settling, value_at
 
@@ -19,7 +19,7 @@ def deck(setup, ctrl, span, stop):
     step = min(MAX_STEP, stop / 1000)
     grid = " ".join(f"{time:.4g} 0" for time in np.arange(0, GRID_END, GRID_STEP))
     return (setup.preamble(f"bhiqa channel: one photon, ctrlq {ctrl:g} V, {span} range")
-            + subcircuit(setup.root / "spice/bhiqa.spice") + f"""
+            + subcircuit(setup.root / CHANNEL) + f"""
 .include "{benches / 'spad.spice'}"
 .include "{benches / 'harness.spice'}"
 .param ctrls_v = {CTRLS} ctrlq_v = {ctrl:g}

@@ -19,6 +19,11 @@ class SimulationError(RuntimeError):
     pass
 
 
+class Table(dict):
+    def __missing__(self, name):
+        raise SimulationError(f"the table holds no vector {name}")
+
+
 @dataclass(frozen=True)
 class Setup:
     folder: Path
@@ -36,18 +41,20 @@ class Setup:
         missing = [name for name in names if not environ.get(name)]
         if missing:
             raise SimulationError("not set: " + ", ".join(missing))
-        header = Path(environ["SIGNOFF_HEADER"])
-        stdcells = Path(environ["PDK_ROOT"]) / STDCELLS
-        for path in (header, Path(environ["SIGNOFF_NETLIST"]), stdcells):
+        # the decks run in the run folder, so every path they include must be absolute
+        header = Path(environ["SIGNOFF_HEADER"]).resolve()
+        netlist = Path(environ["SIGNOFF_NETLIST"]).resolve()
+        stdcells = (Path(environ["PDK_ROOT"]) / STDCELLS).resolve()
+        for path in (header, netlist, stdcells):
             if not path.is_file():
                 raise SimulationError(f"missing file {path}")
         if not Path(environ["SIGNOFF_DIR"]).is_dir():
             raise SimulationError(f"missing run folder {environ['SIGNOFF_DIR']}")
         text = header.read_text()
         return cls(
-            folder=Path(environ["SIGNOFF_DIR"]),
+            folder=Path(environ["SIGNOFF_DIR"]).resolve(),
             header=header,
-            netlist=Path(environ["SIGNOFF_NETLIST"]),
+            netlist=netlist,
             stdcells=stdcells,
             root=Path(__file__).resolve().parent.parent,
             vdd=header_parameter(text, "vdd"),
@@ -107,4 +114,4 @@ def read_table(path):
         raise SimulationError(f"{path}: a row is not numeric") from None
     if not np.all(np.isfinite(rows)):
         raise SimulationError(f"{path}: not every value is finite")
-    return {name.lower(): rows[:, column] for column, name in enumerate(names)}
+    return Table((name.lower(), rows[:, column]) for column, name in enumerate(names))

@@ -1,7 +1,6 @@
 import os
 import stat
 
-import numpy as np
 import pytest
 
 from model import spice
@@ -12,6 +11,8 @@ def test_read_table(cases):
     assert sorted(table) == ["i(vforce)", "time", "v(out)"]
     assert table["v(out)"] == pytest.approx([0, 0.6, 1.2])
     assert table["i(vforce)"][2] == pytest.approx(3e-6)
+    with pytest.raises(spice.SimulationError):
+        table["v(in)"]
 
 
 @pytest.mark.parametrize("name", ["wrdata_ragged.dat", "wrdata_text.dat", "wrdata_nan.dat", "wrdata_one_row.dat",

@@ -8,7 +8,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-TRACES = ["anode", "pass gate", "quench gate", "reset (Q3)", "count"]
+TRACES = ["anode", "pass", "quench gate", "reset (Q3)", "count"]
 
 
 def read_wrdata(path, traces):
@@ -19,8 +19,10 @@ def read_wrdata(path, traces):
     return table[:, 0], table[:, 1::2]
 
 
-def main(source, target):
+def main(source, target, start_ns="28", stop_ns="48"):
     time, values = read_wrdata(source, len(TRACES))
+    shown = (time >= float(start_ns) * 1e-9) & (time <= float(stop_ns) * 1e-9)
+    time, values = time[shown], values[shown]
     figure, axes = plt.subplots(len(TRACES), 1, sharex=True, figsize=(6, 6))
     for axis, trace, label in zip(axes, values.T, TRACES):
         axis.plot(time * 1e9, trace, linewidth=1)
@@ -32,4 +34,4 @@ def main(source, target):
 
 
 if __name__ == "__main__":
-    main(*sys.argv[1:3])
+    main(*sys.argv[1:5])

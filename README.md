@@ -48,7 +48,39 @@ Every figure below comes from the schematic with estimated wire loads (no layout
 bench diode of `benches/spad.spice` (0.5 pF, 2.0 V excess bias). The corners are tt (1.2 V, 27 C), ss_cold
 (1.08 V, -20 C) and ff_hot (1.32 V, 85 C).
 
-RESULTS_TABLE
+| figure | limit | tt | ss_cold | ff_hot | bench |
+|---|---|---|---|---|---|
+| dead time, minimum hold-off and reset | at most 20 ns | 7.86 | 13.00 | 5.32 | channel |
+| onset to anode at 90% of the swing | at most 3 ns | 1.61 | 2.52 | 1.22 | channel |
+| onset to quench gate mid-swing | 1.2 ns budget | 1.18 | 1.83 | 0.89 | channel |
+| onset to count | | 0.78 | 1.11 | 0.61 | channel |
+| reset kick below ground | at most 30 mV | 22.3 | 20.9 | 25.6 | channel |
+| vq charge ratio | at most 1.5 | 0.83 | 0.87 | 0.82 | channel |
+| hold-off, short range, ControlQ 0 V | at most 10 ns | 3.62 | 6.04 | 2.35 | holdoff |
+| hold-off, short range, ControlQ vdd | at least 100 ns | 988 | 1582 | 715 | holdoff |
+| hold-off, long range, ControlQ 0 V | at most 100 ns | 16.0 | 25.8 | 10.8 | holdoff |
+| hold-off, long range, ControlQ vdd | at least 2000 ns | 4962 | 7725 | 3609 | holdoff |
+| hold-off at the 30 ns setting (0.62 V), mean of 30 mismatch samples | 28.5 to 31.5 ns | 30.10 | | | holdoff_30 |
+| same, sigma over mean | at most 12% | 2.09% | | | holdoff_30 |
+| Gate falling to armed, worst window | at most 10 ns | 4.70 | 8.21 | 3.10 | gate |
+| counts for photons while Gate is high | 0 | 0 | 0 | 0 | gate |
+| logic power at 10 Mcounts/s | at most 120 uW | 27.2 | | | power |
+| count errors in the photon train | 0 | 0 | 0 | 0 | function |
+| start-up faults, both supply orders | 0 | 0 | 0 | 0 | startup |
+| model against transistors, worst dead-time error | at most 10% | 2.74 | 3.97 | 2.11 | model |
+| count delay shift, 1 us rest against 40 Mcounts/s | at most 50 ps (stretch) | 4.5 | | | rate_shift |
+| jitter, estimate from .noise at the sense node | at most 30 ps rms (stretch) | 0.27 | | | jitter |
+| reset cell, ControlR 0 V and vdd | at most 2.5 and 30 ns | 1.36, 9.61 | 2.24, 15.15 | 0.92, 6.74 | rdelay |
+| reset driver, 0.65 pF from vq to 50 mV | at most 2.5 ns | 0.91 | 1.65 | 0.65 | rdrv |
+| sense margin, worst of vq 1.5, 2.5, 3.3 V | at least 0.2 V | 0.330 | 0.217 | 0.467 | sense |
+| sense headroom, worst of vq 1.5, 2.5, 3.3 V | at least 0 V | 0.066 | 0.045 | 0.074 | sense |
+| translator floor margin, worst of vq 1.5, 2.5, 3.3 V | at least 0 V | 0.053 | 0.035 | 0.038 | lvlshift |
+
+The dead-time and quench-edge rows of the specification are judged on the extracted core, which is not drawn
+yet, so these two figures stand on the schematic only. The jitter figure is an estimate: ngspice has no periodic
+noise analysis, so the deck divides the integrated noise of the sense node at the trip point (559 uV rms from 1 kHz
+to 100 GHz) by the slope of that node (2.08 V/ns), and the noise of the thick-oxide pass switch in the PSP model was
+not checked separately. Open items are listed in `signoff/pending`.
 
 ## Use
 

@@ -109,6 +109,25 @@ The bench exits with status 1 and prints the reason on stderr when a run fails (
 a missing or garbled table) or when a figure cannot be measured (an edge that never comes, an anode that never
 settles, a clamp that is held again before the run ends).
 
+## Results
+
+Dead times in ns, model against transistors, from `signoff sim signoff/bhiqa.toml model` at each corner with the
+schematic netlists of every cell (wire estimates included). One run takes 3.5 to 5 minutes of one core.
+
+| ControlQ, range | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 0 V, short | 7.76 / 7.85 | 12.78 / 12.99 | 5.28 / 5.31 |
+| 0.6 V, short | 29.66 / 30.24 | 217.9 / 220.3 | 11.19 / 11.38 |
+| 0 V, long | 19.77 / 20.33 | 31.62 / 32.93 | 13.54 / 13.84 |
+| 0.6 V, long | 130.6 / 132.2 | 1034 / 1041 | 45.06 / 45.72 |
+| T_fixed | 2.68 | 4.27 | 1.95 |
+| T_reset | 1.43 | 2.41 | 0.96 |
+| dead_time_error_pct | 2.74 | 3.97 | 2.11 |
+
+The model reads short at every setting. The largest error is the long range at ControlQ 0 V. There the hold-off
+alone read 1.8% to 3.4% short against a transient of the cell on its own, run once outside the bench, while the
+short range read within 1%. The cause has not been isolated.
+
 ## Limits
 
 The model-agreement row compares the model with the channel, not with the requirement. A fault inside the hold-off
