@@ -5,7 +5,7 @@ from .deadtime import DeadTime
 from .holdoff import Holdoff
 from .waveform import MeasurementError, crossing, integral, settling, value_at
 
-CTRLS = 0.45
+CTRLS = 0.6
 SETTLE_BAND = 0.05
 CONTROL_STEP = 0.005
 START_CONTROL_STEP = 0.1
@@ -187,9 +187,8 @@ def checked(setup, text, driven, name):
     return text
 
 
-def detect(setup):
-    """Avalanche onset to Q1, through the sense cell and L1, with the channel's loads on the anode and Q1."""
-    deck = setup.preamble("sense cell and L1: avalanche onset to Q1") + f"""
+def supplies(setup):
+    return f"""
 .include "{setup.root / 'benches/spad.spice'}"
 .param vql = {{vq - vdd}}
 vvdd vdd 0 {{vdd}}
@@ -197,6 +196,12 @@ vvq vq 0 {{vq}}
 vvqd vqd 0 {{vq}}
 vvql vql 0 {{vql}}
 vcathode cathode 0 22
+"""
+
+
+def detect(setup):
+    """Avalanche onset to Q1, through the sense cell and L1, with the channel's loads on the anode and Q1."""
+    deck = setup.preamble("sense cell and L1: avalanche onset to Q1") + supplies(setup) + f"""
 vphoton photon 0 pwl(0 0 10n 0 10.02n 1 10.2n 1 10.22n 0)
 xspad anode cathode photon spad
 vctrls ctrls_source 0 {CTRLS}
@@ -240,14 +245,7 @@ def quench_off(setup):
     """The channel from the end of a hold-off to armed, with the sense path's set gate and the hold-off cell
     replaced by sources. Measures Eq to Q3 (quench off, reported back, L3 set), Q3 to Er (the reset cell at
     ctrlr = 0 V), Er to the clamp release, and Q3 to the anode within 50 mV of ground."""
-    deck = setup.preamble("quench off and reset: Eq to armed") + f"""
-.include "{setup.root / 'benches/spad.spice'}"
-.param vql = {{vq - vdd}}
-vvdd vdd 0 {{vdd}}
-vvq vq 0 {{vq}}
-vvqd vqd 0 {{vq}}
-vvql vql 0 {{vql}}
-vcathode cathode 0 22
+    deck = setup.preamble("quench off and reset: Eq to armed") + supplies(setup) + f"""
 vphoton photon 0 0
 xspad anode cathode photon spad
 vctrls ctrls_source 0 {CTRLS}
