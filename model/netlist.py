@@ -15,7 +15,7 @@ def body(path):
     """Instance lines of the bhiqa subcircuit, continuations joined and comments dropped."""
     lines, inside = [], False
     for line in subcircuit(path).splitlines():
-        words = line.split()
+        words = re.split(r"\s\$\s|\s\$$|;", line)[0].split()
         if not words or words[0].startswith("*"):
             continue
         if words[0].lower() == ".subckt":

@@ -1,4 +1,3 @@
-* bhiqa gated active quenching and reset channel
 .include ../build/netlist/sense.spice
 .include ../build/netlist/lvlshift.spice
 .include ../build/netlist/hlshift.spice
@@ -11,7 +10,7 @@
 .subckt bhiqa anode vq vqd vql vdd vss gate range ctrls ctrlq ctrlr count
 
 * input buffers
-xgatebuf gated gate vdd vss sg13g2_buf_2
+xgatebuf gated gate vdd vss sg13g2_buf_2 $ x2: gated fans out to six gates
 xrangebuf ranged range vdd vss sg13g2_buf_1
 
 * sense stage
@@ -21,7 +20,7 @@ xsense anode pass hold ctrls det vpass vqd vdd vss sense
 xs1 set1 det hold vdd vss sg13g2_nor2_1
 xr1 reset1 q3 gated vdd vss sg13g2_or2_1
 xl1 set1 reset1 q1 q1b vdd vss srlatch
-xcount count q1 vdd vss sg13g2_buf_2
+xcount count q1 vdd vss sg13g2_buf_2 $ x2: 50 fF off-cell load
 
 * hold-off
 xholdoff q1 eq ctrlq ranged vdd vss holdoff
@@ -31,8 +30,8 @@ xholdoff q1 eq ctrlq ranged vdd vss holdoff
 * whole on and off cycle and lvlshift never sees its reset inside its own set pulse.
 xactive active q1b eq vdd vss sg13g2_nor2_1
 xcommand command_n gated active vdd vss sg13g2_nor2_1
-xreset2 reset2 gated active qoff vdd vss sg13g2_nor3_2
-xset2 set2 command_n q3 vdd vss sg13g2_nor2_2
+xreset2 reset2 gated active qoff vdd vss sg13g2_nor3_2 $ x2: lvlshift input has a 24 fF coupling cap
+xset2 set2 command_n q3 vdd vss sg13g2_nor2_2 $ x2: as reset2
 
 * L2 and the high side
 xlvlshift set2 reset2 q2 q2b vqd vql vss lvlshift
@@ -61,7 +60,7 @@ xpass pass q1 gated armedb vdd vss sg13g2_nor3_1
 xhold hold q1 q3 gated armedb vdd vss sg13g2_or4_1
 
 * wire estimates
-xcanode anode vss cparasitic C=30f
+xcanode anode vss cparasitic C=30f $ strap to five cells and the pad
 xcdet det vss cparasitic C=3f
 xcq1 q1 vss cparasitic C=5f
 xcq3 q3 vss cparasitic C=5f

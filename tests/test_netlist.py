@@ -18,6 +18,12 @@ def test_renamed_nodes_drop_their_wire_estimate(cases):
     assert "xceq" not in text and "xcq3" not in text and "xcq1" not in text
 
 
+def test_inline_comment_is_not_nodes(cases):
+    text = netlist.instances(cases / "bhiqa_part.spice", ["xactive"], {"eq": "expired"})
+    assert text.splitlines()[0] == "xactive active q1b expired vdd 0 sg13g2_nor2_1"
+    assert "xcq3" not in text
+
+
 def test_missing_instance_fails(cases):
     with pytest.raises(SimulationError):
         netlist.instances(cases / "bhiqa_part.spice", ["xl3", "xhlshift"])

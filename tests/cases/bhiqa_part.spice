@@ -8,7 +8,7 @@ xdelay2 qoffd2 qoffd1 vdd vss sg13g2_inv_1
 xpulse set3 qoff qoffd2
 + vdd vss sg13g2_and2_1
 xl3 set3 reset3 q3 q3b vdd vss srlatch
-xactive active q1b eq vdd vss sg13g2_nor2_1
+xactive active q1b eq vdd vss sg13g2_nor2_1 $ eq q3 in a comment
 xcq3 q3 vss cparasitic C=5f
 xcq1 q1 vss cparasitic C=5f
 xceq eq vss cparasitic C=3f
