@@ -1,8 +1,9 @@
 Design review
 =============
 
-The channel plan was reviewed before any circuit existed, and a second reading of the plan followed. The table
-keeps each finding with the fix taken and the run that covers it. Figures are from the schematic with estimated
+The design review of the channel architecture, held before any circuit existed, and a second reading of the
+architecture found the cases below (DR1 to DR10, then R1 to R3). The table keeps each finding with the fix taken
+and the run that covers it. Figures are from the schematic with estimated
 wire loads (``signoff sim signoff/bhiqa.toml BENCH --corner tt,ss_cold,ff_hot``), and no extracted layout exists
 yet. A finding whose run fails is marked open.
 
