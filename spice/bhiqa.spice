@@ -60,7 +60,7 @@ xpass pass q1 gated armedb vdd vss sg13g2_nor3_1
 xhold hold q1 q3 gated armedb vdd vss sg13g2_or4_1
 
 * wire estimates
-xcanode anode vss cparasitic C=30f $ strap to five cells and the pad
+xcanode anode vss cparasitic C=30f $ strap joining sense, qdrv, rdrv and the pad
 xcdet det vss cparasitic C=3f
 xcq1 q1 vss cparasitic C=5f
 xcq3 q3 vss cparasitic C=5f

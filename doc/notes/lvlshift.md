@@ -43,7 +43,7 @@ The cell draws no static current. After the pulses only leakage flows, about 0.1
 
 ## Results
 
-Schematic with wire estimates, from `benches/lvlshift.spice`: the translator drives the quench driver, whose 60 um
+Schematic with wire estimates, from `benches/lvlshift.spice` in the CI run of `signoff run signoff/bhiqa.toml`, with hlshift's level feed in place: the translator drives the quench driver, whose 60 um
 quench pMOS lifts a 0.7 pF anode from ground, and hlshift senses the quench gate. set and reset come from kit
 inverters. The deck runs a channel-like cycle, a cycle of 2 ns input pulses with the latch holding alone in
 between, both inputs rising together and a set edge under a high reset. quench_ns is a full swing from ground,
@@ -52,15 +52,15 @@ channel-like cycle. low_error_v and floor_margin_v are the project rows.
 
 | corner, vq | low_error_v | floor_margin_v | min_node_v | delay_ns | qoff_delay_ns | quench_ns | vq_charge_pc | energy_pj |
 |---|---|---|---|---|---|---|---|---|
-| tt, 1.5 V | 0.000 | 0.053 | 0.253 | 0.478 | 0.972 | 1.71 | 1.15 | 0.92 |
-| tt, 2.5 V | 0.000 | 0.054 | 1.254 | 0.457 | 0.939 | 2.33 | 1.88 | 1.26 |
-| tt, 3.3 V | 0.000 | 0.053 | 2.053 | 0.444 | 0.921 | 2.84 | 2.46 | 1.56 |
-| ss_cold, 1.5 V | 0.000 | 0.035 | 0.355 | 0.854 | 1.707 | 3.67 | 1.14 | 0.75 |
-| ss_cold, 2.5 V | 0.000 | 0.035 | 1.355 | 0.804 | 1.638 | 5.21 | 1.87 | 1.04 |
-| ss_cold, 3.3 V | 0.000 | 0.035 | 2.155 | 0.768 | 1.592 | 6.42 | 2.45 | 1.32 |
-| ff_hot, 1.5 V | 0.000 | 0.045 | 0.125 | 0.330 | 0.683 | 1.07 | 1.17 | 1.16 |
-| ff_hot, 2.5 V | 0.000 | 0.039 | 1.119 | 0.316 | 0.655 | 1.40 | 1.90 | 1.45 |
-| ff_hot, 3.3 V | 0.000 | 0.038 | 1.918 | 0.308 | 0.644 | 1.67 | 2.48 | 1.71 |
+| tt, 1.5 V | 0.000 | 0.053 | 0.253 | 0.478 | 0.966 | 1.71 | 1.15 | 1.01 |
+| tt, 2.5 V | 0.000 | 0.054 | 1.254 | 0.457 | 0.934 | 2.33 | 1.88 | 1.41 |
+| tt, 3.3 V | 0.000 | 0.054 | 2.054 | 0.443 | 0.916 | 2.84 | 2.46 | 1.77 |
+| ss_cold, 1.5 V | 0.000 | 0.035 | 0.355 | 0.854 | 1.691 | 3.67 | 1.14 | 0.78 |
+| ss_cold, 2.5 V | 0.000 | 0.035 | 1.355 | 0.800 | 1.620 | 5.20 | 1.87 | 1.10 |
+| ss_cold, 3.3 V | 0.000 | 0.035 | 2.155 | 0.768 | 1.575 | 6.42 | 2.45 | 1.40 |
+| ff_hot, 1.5 V | 0.000 | 0.045 | 0.125 | 0.330 | 0.680 | 1.07 | 1.17 | 1.33 |
+| ff_hot, 2.5 V | 0.000 | 0.039 | 1.119 | 0.316 | 0.653 | 1.40 | 1.90 | 1.73 |
+| ff_hot, 3.3 V | 0.000 | 0.038 | 1.918 | 0.308 | 0.641 | 1.67 | 2.48 | 2.08 |
 
 drain_undershoot_v is 0 everywhere, because the pull-down drains are the latch nodes and never go below vql - 0.1
 V. The minimum high-side node is taken over lvlshift, the quench driver and the high side of hlshift. Mismatch and
