@@ -4,7 +4,7 @@ vvdd vdd 0 {vdd}
 vvq vq 0 {vq}
 vvqd vqd 0 {vq}
 vvql vql 0 {vql}
-vcathode cathode 0 22
+vcathode cathode 0 {cathode_v}
 xspad anode cathode photon spad
 
 * control voltages, 1 kohm source impedance (ctrlr is each bench's own)

@@ -8,7 +8,7 @@ bhiqa jitter: an estimate from .noise at the sense node over its slope at the tr
 
 vvdd vdd 0 {vdd}
 vvqd vqd 0 {vq}
-vcathode cathode 0 22
+vcathode cathode 0 {cathode_v}
 vctrls ctrls_source 0 {ctrls_v}
 rctrls ctrls_source ctrls 1k
 vpass_n pass_n 0 0

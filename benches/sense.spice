@@ -5,7 +5,7 @@ sense: bench diode into the sense cell, pass on
 
 vvdd vdd 0 {vdd}
 vvqd vqd 0 {vq}
-vcathode cathode 0 22
+vcathode cathode 0 {cathode_v}
 vctrls ctrls_source 0 {ctrls_v}
 rctrls ctrls_source ctrls 1k
 

@@ -8,3 +8,7 @@ bavalanche cathode anode i = v(on) * max(v(cathode, anode) - vbd, 0) / rs
 bstate 0 on i = 1m * ((v(photon) > 0.5 && v(cathode, anode) > vbd) || (v(on) > 0.5 && v(cathode, anode) - vbd > ilatch * rs) ? 1 : 0) - 1m * v(on)
 cstate on 0 10f
 .ends spad
+
+* cathode bias, 20 V breakdown plus an excess bias that follows the quench supply (2.0 V at vq = 2.5 V), so
+* the quench lifts the anode past the excess bias at every vq
+.param cathode_v = {20 + vq - 0.5}

@@ -5,7 +5,7 @@ bhiqa start-up: supplies ramped in both orders with gate high
 .param ctrls_v = 0.6
 
 * one channel with vdd first, one with vq first; gate falls at 300 ns
-vcathode cathode 0 22
+vcathode cathode 0 {cathode_v}
 vctrls ctrls_source 0 {ctrls_v}
 rctrls ctrls_source ctrls 1k
 vctrlq ctrlq_source 0 0

@@ -195,7 +195,7 @@ vvdd vdd 0 {{vdd}}
 vvq vq 0 {{vq}}
 vvqd vqd 0 {{vq}}
 vvql vql 0 {{vql}}
-vcathode cathode 0 22
+vcathode cathode 0 {{cathode_v}}
 """
 
 
