@@ -27,9 +27,9 @@ let busy_total = 0
 let busy = 0
 let late = 0
 let previous = -1
-let photon = 1
-while photon le photons
-  meas tran onset when v(photon)=0.5 rise=$&photon
+let index = 1
+while index le photons
+  meas tran onset when v(photon)=0.5 rise=$&index
   meas tran hold_at find v(xdut.hold) at=$&onset
   if hold_at lt logic_mid
     let count_at = 1
@@ -48,7 +48,7 @@ while photon le photons
     end
   end
   let previous = onset
-  let photon = photon + 1
+  let index = index + 1
 end
 
 * no rested or no busy photon leaves the figure at 1 us

@@ -18,7 +18,8 @@ Q1_RISE = 10e-9
 EQ_RISE = 16e-9
 CHANNEL = "spice/bhiqa.spice"
 BENCH_NODES = {"0", "vdd", "vq", "vqd", "vql", "ctrls", "ctrlq", "ctrlr"}
-FRONT_END = ["xsense", "xs1", "xr1", "xl1", "xcount", "xholdoff", "xactive", "xpass", "xhold", "xrdrv", "xqdrv"]
+FRONT_END = ["xsense", "xs1", "xgatelate1", "xgatelate2", "xgatelate3", "xgatelate4", "xgatelate5", "xr1", "xl1", "xcount",
+             "xholdoff", "xactive", "xpass", "xidle", "xhold", "xrdrv", "xqdrv"]
 QUENCH_OFF_REPLACED = ["xgatebuf", "xrangebuf", "xs1", "xholdoff"]
 
 
@@ -216,12 +217,14 @@ vreset_n reset_n 0 pwl(0 {{vdd}} 2n {{vdd}} 2.05n 0 4n 0 4.05n {{vdd}})
 xreset reset reset_n vdd 0 sg13g2_inv_1
 vlow_n low_n 0 {{vdd}}
 xlow low low_n vdd 0 sg13g2_inv_1
+vhigh_n high_n 0 0
+xhigh high high_n vdd 0 sg13g2_inv_1
 ccount count 0 50f
 xcountload count_n count vdd 0 sg13g2_inv_1
 
-""" + checked(setup, netlist.instances(setup.root / CHANNEL, FRONT_END, {"q3": "reset", "armedb": "low", "ranged": "low",
-                                                                      "q2": "vql"}),
-                  {"anode", "gated", "reset", "low"}, "detect")
+""" + checked(setup, netlist.instances(setup.root / CHANNEL, FRONT_END, {"q3": "reset", "armedb": "low", "armed": "high",
+                                                                      "ranged": "low", "q2": "vql"}),
+                  {"anode", "gated", "reset", "low", "high"}, "detect")
     deck += control_block("save v(photon) v(q1)", "tran 20p 14n", "wrdata detect.dat v(photon) v(q1)")
     return measure_detect(spice.run(setup, "detect", deck), setup.vdd)
 

@@ -1,5 +1,3 @@
-import numpy as np
-
 from . import spice
 from .blocks import CHANNEL, CTRLS, SETTLE_BAND, control_block
 from .netlist import subcircuit
@@ -9,15 +7,12 @@ ONSET = 30e-9
 GATE_FALL = 10e-9
 TAIL = 20e-9
 MAX_STEP = 0.2e-9
-GRID_STEP = 20e-12
-GRID_END = 16e-9
 
 
 def deck(setup, ctrl, span, stop):
     benches = setup.root / "benches"
     range_level = "{vdd}" if span == "short" else "0"
     step = min(MAX_STEP, stop / 1000)
-    grid = " ".join(f"{time:.4g} 0" for time in np.arange(0, GRID_END, GRID_STEP))
     return (setup.preamble(f"bhiqa channel: one photon, ctrlq {ctrl:g} V, {span} range")
             + subcircuit(setup.root / CHANNEL) + f"""
 .include "{benches / 'spad.spice'}"
@@ -30,11 +25,6 @@ rctrlr ctrlr_source ctrlr 1k
 vgate gate_n 0 pwl(0 0 {GATE_FALL:g} 0 {GATE_FALL + 0.1e-9:g} {{vdd}})
 vrange range_n 0 {range_level}
 vphoton photon 0 pwl(0 0 {ONSET:g} 0 {ONSET + 20e-12:g} 1 {ONSET + 200e-12:g} 1 {ONSET + 220e-12:g} 0)
-
-* The corners of this source force a time point every {GRID_STEP * 1e12:g} ps until {GRID_END * 1e9:g} ns. With 50 ps
-* steps there the channel can fail to arm after the gate window.
-vgrid grid 0 pwl({grid})
-rgrid grid 0 1meg
 """ + control_block("save v(photon) v(xdut.hold) v(anode)", f"tran 20p {stop:g} 0 {step:g}",
                     f"wrdata {name(ctrl, span)}.dat v(photon) v(xdut.hold) v(anode)"))
 

@@ -16,22 +16,30 @@ xrangebuf ranged range vdd vss sg13g2_buf_1
 * sense stage
 xsense anode pass hold ctrls det vpass vqd vdd vss sense
 
-* L1: set by det while armed, reset by Q3 or gate
-xs1 set1 det hold vdd vss sg13g2_nor2_1
-xr1 reset1 q3 gated vdd vss sg13g2_or2_1
+* L1: set by det while armed and gate low, reset by Q3 or the delayed gate. Gate blocks the set at once
+* but clears a count only about 1.5 ns later, so a photon just before gate rises still gives a full count.
+xs1 set1 det hold gated vdd vss sg13g2_nor3_1
+xgatelate1 gate_late1 gated vdd vss sg13g2_dlygate4sd3_1
+xgatelate2 gate_late2 gate_late1 vdd vss sg13g2_dlygate4sd3_1
+xgatelate3 gate_late3 gate_late2 vdd vss sg13g2_dlygate4sd3_1
+xgatelate4 gate_late4 gate_late3 vdd vss sg13g2_dlygate4sd3_1
+xgatelate5 gate_late gate_late4 vdd vss sg13g2_dlygate4sd3_1
+xr1 reset1 q3 gate_late vdd vss sg13g2_or2_1
 xl1 set1 reset1 q1 q1b vdd vss srlatch
 xcount count q1 vdd vss sg13g2_buf_2 $ x2: 50 fF off-cell load
 
 * hold-off
 xholdoff q1 eq ctrlq ranged vdd vss holdoff
 
-* quench command: qcmd = gate + Q1 !Eq, L2 set = qcmd !Q3, L2 reset = !qcmd !qoff.
-* L2 is reset only once the quench has been reported on, so a short gate pulse still gives hlshift a
-* whole on and off cycle and lvlshift never sees its reset inside its own set pulse.
+* quench command: qcmd = gate + Q1 !Eq. A detection also sets L2 directly, one gate after det.
+* L2 is set only while the reset nMOS is reported off and the quench reported off, and reset only while
+* the quench is not commanded and reported on, so each translator pull-down acts until the high side is
+* seen to follow, and retries for as long as command and state differ.
 xactive active q1b eq vdd vss sg13g2_nor2_1
 xcommand command_n gated active vdd vss sg13g2_nor2_1
-xreset2 reset2 gated active qoff vdd vss sg13g2_nor3_2 $ x2: lvlshift input has a 24 fF coupling cap
-xset2 set2 command_n q3 vdd vss sg13g2_nor2_2 $ x2: as reset2
+xblock2 block2 reset_off qoff vdd vss sg13g2_nand2_1
+xset2 set2 command_n det block2 vdd vss sg13g2_a21oi_2 $ x2: drives the translator's set input
+xreset2 reset2 gated active qoff vdd vss sg13g2_nor3_2 $ x2: as set2
 
 * L2 and the high side
 xlvlshift set2 reset2 q2 q2b vqd vql vss lvlshift
@@ -42,7 +50,7 @@ xhlshift qgate qoff vqd vql vpass vdd vss hlshift
 xr3 reset3 er gated vdd vss sg13g2_or2_1
 xl3 set3 reset3 q3 q3b vdd vss srlatch
 xrdelay q3 er ctrlr vdd vss rdelay
-xrdrv q3 anode vdd vss rdrv
+xrdrv q3 anode reset_off vdd vss rdrv
 
 * L5 records that the quench has been reported on since the last reset, and L3 is set by qoff only
 * then, so each quench ends in exactly one reset and never before the quench pMOS is seen off
@@ -55,9 +63,11 @@ xset3 set3 qoffb seenb vdd vss sg13g2_nor2_1
 xr4 reset4 qoffb gated vdd vss sg13g2_or2_1
 xl4 q3 reset4 armed armedb vdd vss srlatch
 
-* pass = !Q1 !gate armed, clamp = Q1 + Q3 + gate + !armed
+* pass = !Q1 !gate armed, clamp = Q1 + Q3 + gate + !armed + !reset_off. The clamp waits for the reset
+* nMOS to be reported off, so a photon at the armed instant is not drained by it.
 xpass pass q1 gated armedb vdd vss sg13g2_nor3_1
-xhold hold q1 q3 gated armedb vdd vss sg13g2_or4_1
+xidle idle q1 q3 gated vdd vss sg13g2_nor3_1
+xhold hold idle armed reset_off vdd vss sg13g2_nand3_1
 
 * wire estimates
 xcanode anode vss cparasitic C=30f $ strap joining sense, qdrv, rdrv and the pad
