@@ -91,9 +91,7 @@ After the block runs it simulates the channel (`spice/bhiqa.spice` without its `
 channel testbench, from the photon edge to the later of the clamp (`xdut.hold`) falling and the anode settling
 within 50 mV of ground. Each run lasts 1.5 times the model's dead time plus 20 ns, so a channel that misses the model
 by more than half does not arm in the run and the bench fails, as it does when the channel is not armed at the
-photon. The time step is at most 0.2 ns. A source whose corners fall every 20 ps holds the step to 20 ps through the
-start-up (the first 16 ns), and the `quench_off` run uses 20 ps steps throughout, because with 50 ps steps the
-channel failed to arm after the gate window at ff_hot (L3 stayed unset with its set input high).
+photon. The time step is at most 0.2 ns, and the `quench_off` run uses 20 ps steps.
 
 | figure | unit | meaning |
 |---|---|---|

@@ -5,16 +5,28 @@ latches, L4 and L5). Each set-reset latch is reset-dominant. The quench command 
 
 | latch | set | reset | drives |
 |---|---|---|---|
-| L1 | det while armed (NOR of det and hold) | Q3 + gate | count, hold-off input, pass, clamp |
-| L2 (lvlshift) | qcmd·!Q3 | !qcmd·!qoff | quench driver |
+| L1 | det while armed and gate low (NOR3 of det, hold and gate) | Q3 + gate delayed by about 1.5 ns | count, hold-off input, pass, clamp |
+| L2 (lvlshift) | (qcmd + !det)·reset_off·qoff | !qcmd·!qoff | quench driver |
 | L3 | qoff·seen | Er + gate | reset driver, reset delay, L1 reset |
-| L4 (armed) | Q3 | !qoff + gate | pass = !Q1·!gate·armed, clamp = Q1 + Q3 + gate + !armed |
+| L4 (armed) | Q3 | !qoff + gate | pass = !Q1·!gate·armed |
 | L5 (seen) | !qoff | Q3 | L3 set |
 
-L5 and the qoff term in the reset of L2 form a handshake with the high side. The quench pMOS is commanded off
-only after hlshift has reported it on, and the reset nMOS is turned on only after hlshift has reported it off
-since that report. Every quench phase therefore ends in exactly one reset, and both translators always see a whole
-on and off cycle, however short the gate pulse that started it.
+The clamp is hold = Q1 + Q3 + gate + !armed + !reset_off, where reset_off comes from the reset driver and is high
+once its input is low and the reset nMOS gate is below the trip point of a NOR, so the channel is armed only with
+the reset nMOS off.
+
+L2 works by handshake with the high side. Its set is asserted only while the reset nMOS and the quench are both
+reported off, and its reset only while the quench is not commanded and is reported on, so each hv pull-down of the
+translator acts until hlshift reports the new state and then stops, and retries for as long as command and state
+differ. A detection sets L2 directly through an AOI gate, one gate after det, while L1 keeps qcmd asserted for the
+hold-off. L5 and the qoff term in the reset of L2 make the rest of the handshake. The quench pMOS is commanded
+off only after hlshift has reported it on, and the reset nMOS is turned on only after hlshift has reported it off
+since that report. Every quench phase therefore ends in exactly one reset, however short the gate pulse that
+started it.
+
+Gate blocks the set of L1 at once, through set1 and through the clamp, but clears L1 only after five kit delay
+cells (sg13g2_dlygate4sd3_1, 1.5 ns at ff_hot and 2.4 ns at ss_cold). A photon detected just before gate rises
+therefore still gives a count pulse of at least about 1.5 ns, and a gate rising later in a count still ends it early.
 
 ## Design failures
 
@@ -34,3 +46,17 @@ set, inside the set pulse of the edge-pulsed translator, and the latch stayed se
 qoff has fallen (the handshake above) fixed it. The same run then showed the clamp released and the pass switch on
 for about 1 ns after the gate pulse while the anode was still rising under the quench, because the armed state was
 still taken from qoff. L4 is therefore cleared by gate as well, and L3 takes its set from L5.
+
+A photon 0.2 to 0.7 ns before gate rose gave a runt count pulse (0 ns above 90% of vdd at tt in the gate bench),
+because L1 was set by det and reset by gate almost together. The reset of L1 by gate is now delayed, and the narrowest
+count pulse in the gate bench is 1.65 ns at tt.
+
+A photon at the armed instant was counted 0.73 ns late at tt (arm_photon bench), because the clamp was released while
+the slowly turned-off reset nMOS still conducted and drained the avalanche current. The clamp now waits for
+reset_off, and the reset driver turns off in about 0.3 ns with an antiphase dummy that cancels its charge (see the
+rdrv note). The shift is now 3 ps at tt.
+
+The design review of this logic found two more races. A photon 0 to 0.1 ns after gate rose could set L1, because
+only the clamp blocked the set and it lags gate by two gates. Gate now enters set1 directly. Gate rising during a
+reset cleared L3 and let L2 set at once while the reset nMOS still conducted, so both thick-oxide switches were on
+together. L2's set now waits for reset_off instead of !Q3.

@@ -21,6 +21,8 @@ the hold-off cell drive that node as `expired`.
 ## Start-up depends on the time step
 
 With 0.12 ns steps through the gate window, one version of the channel logic never armed at tt, and with 50 ps
-steps the current one left L3 unset at ff_hot with its set input high. The channel runs force 20 ps steps through
-the first 16 ns, and the `quench_off` run uses 20 ps steps throughout. Both runs also check that the channel is armed
-before they measure, so a start-up that goes wrong stops the bench instead of giving a figure.
+steps a later one left L3 unset at ff_hot with its set input high. The channel runs then forced 20 ps steps through
+the first 16 ns. The logic that replaced it (L2 set and reset by handshake, the clamp held until the reset driver
+reports off) armed after the gate window at tt and ff_hot with the plain 0.2 ns limit on the step, so the forced
+steps were removed. Both runs still check that the channel is armed before they measure, so a start-up that goes
+wrong stops the bench instead of giving a figure.

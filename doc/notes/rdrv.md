@@ -1,28 +1,39 @@
 # Reset driver
 
 The reset driver (`rdrv`) pulls the anode to ground through an sg13_hv_nmos (M5, 48 um / 0.45 um, 8 fingers). Two
-lv inverters between vdd and vss drive its gate. The last stage has a wide pMOS (M3, 8 um) for a fast turn-on and a
-weak, long nMOS (M4, 0.15 um / 0.5 um) for a slow turn-off. A NOR of `in` and the gate drives the clamp M6 (2 um),
-which holds the gate at ground once it has fallen below the NOR trip point.
+lv inverters between vdd and vss drive its gate, and the first of them also drives the gate of a dummy sg13_hv_nmos
+(M11, 32 um / 0.45 um, drain and source both on the anode) in antiphase. When the reset ends, M5 turns off within
+about 0.3 ns and M11 turns on at the same time, so the charge that M5's channel and overlap push into the anode is
+taken back by M11's. A NOR of `in` and the gate of M5 gives `off`, which is high once `in` is low and the gate is
+below the NOR's trip point, where M5 no longer conducts. The channel releases its clamp and sets L2 only on `off`.
 
 | port | direction | function |
 |---|---|---|
 | in | input | high turns the reset nMOS on (L3 Q) |
-| anode | inout | SPAD anode, drain of M5 |
+| anode | inout | SPAD anode, drain of M5, both terminals of M11 |
+| off | output | high once the reset nMOS is off |
 | vdd, vss | supply | logic supply and ground, source of M5 |
+
+| device | size | reason |
+|---|---|---|
+| M1, M2 | 4 um, 2 um | drive M3, M4 and the 32 um gate of M11 |
+| M3 | 8 um, 2 fingers | fast turn-on of M5 |
+| M4 | 2 um | fast turn-off of M5, matched to the rise of M11's gate |
+| M5 | sg13_hv_nmos 48 um / 0.45 um, 8 fingers | saturation current at 1.08 V of drive discharges 0.65 pF from 3.3 V within 2.5 ns at ss, 85 C |
+| M11 | sg13_hv_nmos 32 um / 0.45 um, 4 fingers | cancels the turn-off charge of M5 at every corner (about two thirds of its width) |
+| M7 to M10 | 1 um, 0.5 um | NOR with a low trip point, `off` waits for the gate of M5 |
 
 ## Results
 
-Schematic with wire estimates, from `benches/rdrv.spice`: 0.65 pF charged to vq (2.5 V) or to 3.3 V, then `in`
-rises. After `in` falls again the anode is held only by 10 kohm to ground.
+Schematic with wire estimates, from `benches/rdrv.spice` (`signoff sim signoff/bhiqa.toml rdrv --corner
+tt,ss_cold,ff_hot`): 0.65 pF charged to vq (2.5 V) or to 3.3 V, then `in` rises. After `in` falls again the anode
+is held only by 10 kohm to ground. off_ns runs from `in` falling to `off` rising.
 
-| condition | discharge_ns | discharge_33_ns | kick_mv |
-|---|---|---|---|
-| tt | 0.91 | 1.09 | 20.2 |
-| ss_cold | 1.66 | 1.98 | 18.5 |
-| ff_hot | 0.65 | 0.77 | 23.0 |
-| ss, 85 C, 1.08 V | 1.84 | 2.20 | 17.4 |
-| ff, -20 C, 1.32 V | 0.51 | 0.61 | 22.5 |
+| condition | discharge_ns | discharge_33_ns | kick_mv | off_ns |
+|---|---|---|---|---|
+| tt | 0.96 | 1.16 | 9.3 | 0.28 |
+| ss_cold | 1.74 | 2.10 | 7.2 | 0.41 |
+| ff_hot | 0.68 | 0.82 | 10.5 | 0.22 |
 
 The discharge limit is 2.5 ns and the kick limit, judged in the channel, is 30 mV.
 
@@ -38,3 +49,11 @@ to turn M5 partly on during a quench. The NOR clamp M6 holds the gate once it is
 
 At 40 um the discharge from 3.3 V took 2.46 ns at ss, 85 C, 1.08 V. The device was widened to 48 um, which gives
 2.20 ns there and raises the worst kick to 23 mV at ff_hot.
+
+The clamp of the channel was first released as soon as L3 was reset, while the slow turn-off above still left the
+gate of M5 above threshold for about 3 ns at ss_cold. A photon at the armed instant was then drained by M5 and
+counted 0.73 ns late at tt (arm_photon bench). Waiting for the NOR would have added those 3 ns to the dead time and
+to gate-to-armed. M4 was therefore made fast (2 um) and the dummy M11 added. In a sweep of the rdrv bench a 24 um
+dummy left 30 mV of kick at ff_hot, and 32 um with the 2 um pull-down left 11 mV, 7.5 mV and 9.6 mV at ff_hot,
+ss_cold and tt, with the gate off 0.2 to 0.4 ns after `in` falls. The NOR clamp of the gate (M6) was removed,
+because the 2 um pull-down holds the gate by itself.
