@@ -26,20 +26,16 @@ C {lab_pin.sym} -20 -450 0 0 {name=l6 lab=vpass}
 C {lab_pin.sym} 20 -420 0 1 {name=l7 lab=vdd}
 C {lab_pin.sym} 20 -450 0 1 {name=l8 lab=vss}
 T {replica, far lower current density than M1} 110 -455 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 600 -600 0 0 {name=R1 w=0.5u l=150u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 600 -630 0 1 {name=l9 lab=vqd}
-C {lab_pin.sym} 600 -570 0 1 {name=l10 lab=vpass}
-T {about 1 uA at vq = 2.5 V} 690 -605 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 600 -450 0 0 {name=C1 model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
 C {lab_pin.sym} 600 -480 0 1 {name=l11 lab=vpass}
 C {lab_pin.sym} 600 -420 0 1 {name=l12 lab=vss}
 T {about 1 pF reservoir} 690 -455 0 0 0.2 0.2 {}
-T {start-up charger, off once vpass nears its level} 1140 -720 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -600 0 0 {name=M3 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {start-up charger from vqd, off once vpass nears its level} 1140 -720 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 -600 0 0 {name=M3 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -630 0 1 {name=l13 lab=vqd}
-C {lab_pin.sym} 1180 -600 0 0 {name=l14 lab=startb}
+C {lab_pin.sym} 1180 -600 0 0 {name=l14 lab=start}
 C {lab_pin.sym} 1220 -570 0 1 {name=l15 lab=vpass}
-C {lab_pin.sym} 1220 -600 0 1 {name=l16 lab=vqd}
+C {lab_pin.sym} 1220 -600 0 1 {name=l16 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 -450 0 0 {name=M4 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -480 0 1 {name=l17 lab=start}
 C {lab_pin.sym} 1180 -450 0 0 {name=l18 lab=vpass}
@@ -52,17 +48,6 @@ C {lab_pin.sym} 1780 -600 0 0 {name=l22 lab=vpass}
 C {lab_pin.sym} 1820 -570 0 1 {name=l23 lab=start}
 C {lab_pin.sym} 1820 -600 0 1 {name=l24 lab=vqd}
 T {weak, strong only while vpass is low} 1910 -605 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1800 -450 0 0 {name=M6 l=2u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 -480 0 1 {name=l25 lab=vqd}
-C {lab_pin.sym} 1780 -450 0 0 {name=l26 lab=start}
-C {lab_pin.sym} 1820 -420 0 1 {name=l27 lab=startb}
-C {lab_pin.sym} 1820 -450 0 1 {name=l28 lab=vqd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1800 -350 0 0 {name=M7 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 -380 0 1 {name=l29 lab=startb}
-C {lab_pin.sym} 1780 -350 0 0 {name=l30 lab=start}
-C {lab_pin.sym} 1820 -320 0 1 {name=l31 lab=vdd}
-C {lab_pin.sym} 1820 -350 0 1 {name=l32 lab=vss}
-T {trips well above vdd} 1910 -355 0 0 0.2 0.2 {}
 T {pass gate driver} -40 -220 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -130 0 0 {name=M8 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -160 0 1 {name=l33 lab=vdd}
@@ -173,3 +158,158 @@ C {lab_pin.sym} 1500 580 0 1 {name=l108 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1650 550 0 0 {name=C4 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 1650 520 0 1 {name=l109 lab=pgate}
 C {lab_pin.sym} 1650 580 0 1 {name=l110 lab=vss}
+T {level sense: replica copy against a reference} -40 830 0 0 0.3 0.3 {}
+C {sg13g2_pr/rhigh.sym} 0 950 0 0 {name=R2 w=0.5u l=200u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 920 0 1 {name=l201 lab=vdd}
+C {lab_pin.sym} 0 980 0 1 {name=l202 lab=nref}
+T {about 1.3 uA at tt} 90 945 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 450 950 0 0 {name=M26 l=2u w=0.5u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 470 920 0 1 {name=l203 lab=nref}
+C {lab_pin.sym} 430 950 0 0 {name=l204 lab=nref}
+C {lab_pin.sym} 470 980 0 1 {name=l205 lab=vss}
+C {lab_pin.sym} 470 950 0 1 {name=l206 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 950 0 0 {name=M27 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 920 0 1 {name=l207 lab=level}
+C {lab_pin.sym} 880 950 0 0 {name=l208 lab=nref}
+C {lab_pin.sym} 920 980 0 1 {name=l209 lab=vss}
+C {lab_pin.sym} 920 950 0 1 {name=l210 lab=vss}
+T {half the reference} 1010 945 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1150 0 0 {name=M28 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1120 0 1 {name=l211 lab=vpass}
+C {lab_pin.sym} -20 1150 0 0 {name=l212 lab=vpass}
+C {lab_pin.sym} 20 1180 0 1 {name=l213 lab=copy}
+C {lab_pin.sym} 20 1150 0 1 {name=l214 lab=vss}
+T {half of M2 at half its current} 110 1145 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 450 1150 0 0 {name=M29 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 470 1120 0 1 {name=l215 lab=copy}
+C {lab_pin.sym} 430 1150 0 0 {name=l216 lab=level}
+C {lab_pin.sym} 470 1180 0 1 {name=l217 lab=level}
+C {lab_pin.sym} 470 1150 0 1 {name=l218 lab=copy}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 1150 0 0 {name=M30 l=1u w=2u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 1120 0 1 {name=l219 lab=vdd}
+C {lab_pin.sym} 880 1150 0 0 {name=l220 lab=level}
+C {lab_pin.sym} 920 1180 0 1 {name=l221 lab=vpre}
+C {lab_pin.sym} 920 1150 0 1 {name=l222 lab=vdd}
+T {feeds the pump, twice M29} 1010 1145 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1350 1150 0 0 {name=C5 model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
+C {lab_pin.sym} 1350 1120 0 1 {name=l223 lab=vpre}
+C {lab_pin.sym} 1350 1180 0 1 {name=l224 lab=vss}
+T {doubler} -40 1330 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1450 0 0 {name=M31 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1420 0 1 {name=l225 lab=topa}
+C {lab_pin.sym} -20 1450 0 0 {name=l226 lab=topb}
+C {lab_pin.sym} 20 1480 0 1 {name=l227 lab=vpre}
+C {lab_pin.sym} 20 1450 0 1 {name=l228 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 450 1450 0 0 {name=M32 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 470 1420 0 1 {name=l229 lab=topb}
+C {lab_pin.sym} 430 1450 0 0 {name=l230 lab=topa}
+C {lab_pin.sym} 470 1480 0 1 {name=l231 lab=vpre}
+C {lab_pin.sym} 470 1450 0 1 {name=l232 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 1450 0 0 {name=M33 l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 1420 0 1 {name=l233 lab=vpass}
+C {lab_pin.sym} 880 1450 0 0 {name=l234 lab=topb}
+C {lab_pin.sym} 920 1480 0 1 {name=l235 lab=topa}
+C {lab_pin.sym} 920 1450 0 1 {name=l236 lab=vpass}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1350 1450 0 0 {name=M34 l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1370 1420 0 1 {name=l237 lab=vpass}
+C {lab_pin.sym} 1330 1450 0 0 {name=l238 lab=topa}
+C {lab_pin.sym} 1370 1480 0 1 {name=l239 lab=topb}
+C {lab_pin.sym} 1370 1450 0 1 {name=l240 lab=vpass}
+C {sg13g2_pr/cap_cmim.sym} 1800 1450 0 0 {name=C6 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+C {lab_pin.sym} 1800 1420 0 1 {name=l241 lab=topa}
+C {lab_pin.sym} 1800 1480 0 1 {name=l242 lab=clka}
+T {about 0.6 pF} 1890 1445 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2100 1450 0 0 {name=C7 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+C {lab_pin.sym} 2100 1420 0 1 {name=l243 lab=topb}
+C {lab_pin.sym} 2100 1480 0 1 {name=l244 lab=clkb}
+T {ring oscillator and clock drivers} -40 1630 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1750 0 0 {name=M35 l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1720 0 1 {name=l245 lab=vdd}
+C {lab_pin.sym} -20 1750 0 0 {name=l246 lab=ring5}
+C {lab_pin.sym} 20 1780 0 1 {name=l247 lab=ring1}
+C {lab_pin.sym} 20 1750 0 1 {name=l248 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1850 0 0 {name=M36 l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1820 0 1 {name=l249 lab=ring1}
+C {lab_pin.sym} -20 1850 0 0 {name=l250 lab=ring5}
+C {lab_pin.sym} 20 1880 0 1 {name=l251 lab=vss}
+C {lab_pin.sym} 20 1850 0 1 {name=l252 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 450 1750 0 0 {name=M37 l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 470 1720 0 1 {name=l253 lab=vdd}
+C {lab_pin.sym} 430 1750 0 0 {name=l254 lab=ring1}
+C {lab_pin.sym} 470 1780 0 1 {name=l255 lab=ring2}
+C {lab_pin.sym} 470 1750 0 1 {name=l256 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 450 1850 0 0 {name=M38 l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 470 1820 0 1 {name=l257 lab=ring2}
+C {lab_pin.sym} 430 1850 0 0 {name=l258 lab=ring1}
+C {lab_pin.sym} 470 1880 0 1 {name=l259 lab=vss}
+C {lab_pin.sym} 470 1850 0 1 {name=l260 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 1750 0 0 {name=M39 l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 1720 0 1 {name=l261 lab=vdd}
+C {lab_pin.sym} 880 1750 0 0 {name=l262 lab=ring2}
+C {lab_pin.sym} 920 1780 0 1 {name=l263 lab=ring3}
+C {lab_pin.sym} 920 1750 0 1 {name=l264 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1850 0 0 {name=M40 l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 1820 0 1 {name=l265 lab=ring3}
+C {lab_pin.sym} 880 1850 0 0 {name=l266 lab=ring2}
+C {lab_pin.sym} 920 1880 0 1 {name=l267 lab=vss}
+C {lab_pin.sym} 920 1850 0 1 {name=l268 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1350 1750 0 0 {name=M41 l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1370 1720 0 1 {name=l269 lab=vdd}
+C {lab_pin.sym} 1330 1750 0 0 {name=l270 lab=ring3}
+C {lab_pin.sym} 1370 1780 0 1 {name=l271 lab=ring4}
+C {lab_pin.sym} 1370 1750 0 1 {name=l272 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1350 1850 0 0 {name=M42 l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1370 1820 0 1 {name=l273 lab=ring4}
+C {lab_pin.sym} 1330 1850 0 0 {name=l274 lab=ring3}
+C {lab_pin.sym} 1370 1880 0 1 {name=l275 lab=vss}
+C {lab_pin.sym} 1370 1850 0 1 {name=l276 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1750 0 0 {name=M43 l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 1720 0 1 {name=l277 lab=vdd}
+C {lab_pin.sym} 1780 1750 0 0 {name=l278 lab=ring4}
+C {lab_pin.sym} 1820 1780 0 1 {name=l279 lab=ring5}
+C {lab_pin.sym} 1820 1750 0 1 {name=l280 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1850 0 0 {name=M44 l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 1820 0 1 {name=l281 lab=ring5}
+C {lab_pin.sym} 1780 1850 0 0 {name=l282 lab=ring4}
+C {lab_pin.sym} 1820 1880 0 1 {name=l283 lab=vss}
+C {lab_pin.sym} 1820 1850 0 1 {name=l284 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2050 0 0 {name=M45 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2020 0 1 {name=l285 lab=vdd}
+C {lab_pin.sym} -20 2050 0 0 {name=l286 lab=ring5}
+C {lab_pin.sym} 20 2080 0 1 {name=l287 lab=phase}
+C {lab_pin.sym} 20 2050 0 1 {name=l288 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2150 0 0 {name=M46 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2120 0 1 {name=l289 lab=phase}
+C {lab_pin.sym} -20 2150 0 0 {name=l290 lab=ring5}
+C {lab_pin.sym} 20 2180 0 1 {name=l291 lab=vss}
+C {lab_pin.sym} 20 2150 0 1 {name=l292 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 450 2050 0 0 {name=M47 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 470 2020 0 1 {name=l293 lab=vdd}
+C {lab_pin.sym} 430 2050 0 0 {name=l294 lab=phase}
+C {lab_pin.sym} 470 2080 0 1 {name=l295 lab=phaseb}
+C {lab_pin.sym} 470 2050 0 1 {name=l296 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 450 2150 0 0 {name=M48 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 470 2120 0 1 {name=l297 lab=phaseb}
+C {lab_pin.sym} 430 2150 0 0 {name=l298 lab=phase}
+C {lab_pin.sym} 470 2180 0 1 {name=l299 lab=vss}
+C {lab_pin.sym} 470 2150 0 1 {name=l300 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 2050 0 0 {name=M49 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 2020 0 1 {name=l301 lab=vdd}
+C {lab_pin.sym} 880 2050 0 0 {name=l302 lab=phase}
+C {lab_pin.sym} 920 2080 0 1 {name=l303 lab=clka}
+C {lab_pin.sym} 920 2050 0 1 {name=l304 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 2150 0 0 {name=M50 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 2120 0 1 {name=l305 lab=clka}
+C {lab_pin.sym} 880 2150 0 0 {name=l306 lab=phase}
+C {lab_pin.sym} 920 2180 0 1 {name=l307 lab=vss}
+C {lab_pin.sym} 920 2150 0 1 {name=l308 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1350 2050 0 0 {name=M51 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1370 2020 0 1 {name=l309 lab=vdd}
+C {lab_pin.sym} 1330 2050 0 0 {name=l310 lab=phaseb}
+C {lab_pin.sym} 1370 2080 0 1 {name=l311 lab=clkb}
+C {lab_pin.sym} 1370 2050 0 1 {name=l312 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1350 2150 0 0 {name=M52 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1370 2120 0 1 {name=l313 lab=clkb}
+C {lab_pin.sym} 1330 2150 0 0 {name=l314 lab=phaseb}
+C {lab_pin.sym} 1370 2180 0 1 {name=l315 lab=vss}
+C {lab_pin.sym} 1370 2150 0 1 {name=l316 lab=vss}
