@@ -1,130 +1,132 @@
-lvlshift: set and reset into L2, the quench driver on a 0.7 pF anode, qgate sensed back by hlshift
+lvlshift: L2 closed through hlshift as in the channel, the quench driver on a 0.7 pF anode
 .include ../build/netlist/lvlshift.spice
 .include ../build/netlist/qdrv.spice
 .include ../build/netlist/hlshift.spice
 .param vql = {vq - vdd}
 
-vvdd vdd 0 {vdd}
-vvq vq 0 {vq}
-vvqd vqd 0 {vq}
-vvql vql 0 {vql}
-vvpass vpass 0 {vdd + 0.75}
+* supplies ramp up together from 1 ns to 3 ns with the command low
+vvdd vdd 0 pwl(0 0 1n 0 3n {vdd})
+vvq vq 0 pwl(0 0 1n 0 3n {vq})
+vvqd vqd 0 pwl(0 0 1n 0 3n {vq})
+vvql vql 0 pwl(0 0 1n 0 3n {vql})
+vvpass vpass 0 pwl(0 0 1n 0 3n {vdd + 0.75})
 vbench vbench 0 {vdd}
 
-* inverted stimuli through kit inverters
-* 1 ns: first reset
-* 10 ns: cycle as in the channel, reset falls, set rises, 20 ns reset rises, set falls
-* 35 ns: set and reset as short pulses, the latch holds alone in between
-* 65 ns: set and reset rise together, 75 ns: set rises while reset is high
-vset_n set_n 0 pwl(0 {vdd} 10.1n {vdd} 10.15n 0 20.1n 0 20.15n {vdd} 35n {vdd} 35.05n 0 37n 0 37.05n {vdd}
-+ 65n {vdd} 65.05n 0 70n 0 70.05n {vdd} 75n {vdd} 75.05n 0 80n 0 80.05n {vdd})
-vreset_n reset_n 0 pwl(0 {vdd} 1n {vdd} 1.05n 0 10n 0 10.05n {vdd} 20n {vdd} 20.05n 0 34n 0 34.05n {vdd}
-+ 45n {vdd} 45.05n 0 47n 0 47.05n {vdd} 55n {vdd} 55.05n 0 62n 0 62.05n {vdd} 65n {vdd} 65.05n 0)
-xsetdrive set set_n vdd 0 sg13g2_inv_1
-xresetdrive reset reset_n vdd 0 sg13g2_inv_1
+* command through a kit inverter on the bench supply
+* 15 ns: quench cycle of 10 ns, 40 ns: 0.3 ns pulse, 55 ns: 1 ns pulse,
+* 70 ns: quench held for 40 ns while the latch holds alone
+vcommand_n command_n 0 pwl(0 {vdd} 15n {vdd} 15.05n 0 25n 0 25.05n {vdd}
++ 40n {vdd} 40.05n 0 40.3n 0 40.35n {vdd} 55n {vdd} 55.05n 0 56n 0 56.05n {vdd}
++ 70n {vdd} 70.05n 0 110n 0 110.05n {vdd})
+xcommand command command_n vbench 0 sg13g2_inv_1
+xcommandb commandb command vbench 0 sg13g2_inv_1
+
+* handshake as in the channel: set = command qoff, reset = !command !qoff
+xqoffb qoffb qoff vdd 0 sg13g2_inv_1
+xset set commandb qoffb vdd 0 sg13g2_nor2_2
+xreset reset command qoff vdd 0 sg13g2_nor2_2
+cset set 0 3f
+creset reset 0 3f
+cqoff qoff 0 3f
 
 xdut set reset q qb vqd vql 0 lvlshift
 xdrv q qgate anode vq vqd vql 0 qdrv
 xsense qgate qoff vqd vql vpass vdd 0 hlshift
-xqoffload qoff_n qoff vdd 0 sg13g2_inv_1
 
-* anode load, pulled to ground by a bench device only while the quench pMOS is off
+* anode load, cleared by a bench device once the quench is reported off and not commanded
 canode anode 0 0.7p
-vclear_n clear_n 0 pwl(0 0 9n 0 9.05n {vdd} 23n {vdd} 23.05n 0 33n 0 33.05n {vdd} 48n {vdd} 48.05n 0 54n 0 54.05n {vdd})
-xcleardrive clear clear_n vbench 0 sg13g2_inv_1
+xclearlogic clear command qoffb vbench 0 sg13g2_nor2_1
 xclear anode clear 0 0 sg13_hv_nmos w=20u l=0.45u ng=4 m=1
 
 .control
-save v(set) v(reset) v(q) v(qb) v(qgate) v(anode) v(qoff)
-+ v(xdut.set_node) v(xdut.reset_node) v(xdut.set_boost) v(xdut.reset_boost) v(xdut.set_copy) v(xdut.reset_copy)
-+ v(xdrv.stage1) v(xdrv.stage2)
-+ v(xsense.quench_on) v(xsense.quench_off) v(xsense.delay1) v(xsense.delay2) v(xsense.delay3)
-+ v(xsense.on_pulse) v(xsense.off_pulse) v(xsense.on_stack) v(xsense.off_stack)
+save v(vdd) v(vqd) v(vql) v(command) v(set) v(reset) v(q) v(qb) v(qgate) v(anode) v(qoff)
++ v(xdut.set_mirror) v(xdut.reset_mirror) v(xdrv.stage1) v(xdrv.stage2)
 + i(vvq) i(vvqd) i(vvql) i(vvdd)
-tran 5p 85n
+tran 5p 125n
 
-let supply = @vvdd[dc]
-let quench = @vvq[dc]
-let low = @vvql[dc]
+meas tran supply find v(vdd) at=10n
+meas tran quench find v(vqd) at=10n
+meas tran low find v(vql) at=10n
 let half = supply / 2
 let middle = (quench + low) / 2
 let top = 0.9 * quench
 
-* low level of q and qb after settling: set, reset, set by pulse, reset by pulse, both high, set under reset
-meas tran qb_set find v(qb) at=19n
-meas tran q_reset find v(q) at=33n
-meas tran qb_pulse find v(qb) at=44n
-meas tran q_pulse find v(q) at=54n
-meas tran q_both find v(q) at=69n
-meas tran q_held find v(q) at=79.5n
-let e1 = abs(qb_set - low)
-let e2 = abs(q_reset - low)
-let e3 = abs(qb_pulse - low)
-let e4 = abs(q_pulse - low)
-let e5 = abs(q_both - low)
-let e6 = abs(q_held - low)
-let e12 = (e1 + e2 + abs(e1 - e2)) / 2
-let e34 = (e3 + e4 + abs(e3 - e4)) / 2
-let e56 = (e5 + e6 + abs(e5 - e6)) / 2
-let e1234 = (e12 + e34 + abs(e12 - e34)) / 2
-let low_error_v = (e1234 + e56 + abs(e1234 - e56)) / 2
+* final state of each case against the command: power-up, cycle on and off, 0.3 ns pulse,
+* 1 ns pulse, held on and off
+compose wanted values 0 1 0 0 0 1 0
+let index = 0
+let low_error_v = 0
+let stuck = 0
+foreach at 12n 24.5n 38n 53n 68n 109.5n 124n
+  meas tran q_end find v(q) at=$at
+  meas tran qb_end find v(qb) at=$at
+  meas tran gate_end find v(qgate) at=$at
+  meas tran qoff_end find v(qoff) at=$at
+  if wanted[index] gt 0.5
+    let error = abs(qb_end - low)
+    let wrong = (q_end lt middle) + (qb_end gt middle) + (gate_end gt middle) + (qoff_end gt half)
+  else
+    let error = abs(q_end - low)
+    let wrong = (q_end gt middle) + (qb_end lt middle) + (gate_end lt middle) + (qoff_end lt half)
+  end
+  let low_error_v = (low_error_v + error + abs(low_error_v - error)) / 2
+  if wrong gt 0
+    let stuck = 1
+  end
+  let index = index + 1
+end
+* a wrong final state fails the low row
+let low_error_v = low_error_v + stuck
 
-* lowest high-side node of the translators and the driver
-let n1 = vecmin(v(xdut.set_node))
-let n2 = vecmin(v(xdut.reset_node))
-let n3 = vecmin(v(q))
-let n4 = vecmin(v(qb))
-let n5 = vecmin(v(xdut.set_copy))
-let n6 = vecmin(v(xdut.reset_copy))
-let n7 = vecmin(v(xdut.set_boost))
-let n8 = vecmin(v(xdut.reset_boost))
-let n9 = vecmin(v(xdrv.stage1))
-let n10 = vecmin(v(xdrv.stage2))
-let n11 = vecmin(v(qgate))
-let n12 = vecmin(v(xsense.quench_on))
-let n13 = vecmin(v(xsense.quench_off))
-let n14 = vecmin(v(xsense.delay1))
-let n15 = vecmin(v(xsense.delay2))
-let n16 = vecmin(v(xsense.delay3))
-let n17 = vecmin(v(xsense.on_pulse))
-let n18 = vecmin(v(xsense.off_pulse))
-let n19 = vecmin(v(xsense.on_stack))
-let n20 = vecmin(v(xsense.off_stack))
-let min_node_v = n1
-foreach n n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 n13 n14 n15 n16 n17 n18 n19 n20
-  let min_node_v = (min_node_v + $n - abs(min_node_v - $n)) / 2
+* lowest high-side node after power-up
+let settled = 10n
+let min_node_v = quench
+foreach node q qb qgate xdut.set_mirror xdut.reset_mirror xdrv.stage1 xdrv.stage2
+  meas tran node_min min v($node) from=$&settled to=125n
+  let min_node_v = (min_node_v + node_min - abs(min_node_v - node_min)) / 2
 end
 let floor_margin_v = min_node_v - (low - 0.1)
 
+* mirror diodes, thin oxide, at most 1.32 V
+let set_gap = v(vqd) - v(xdut.set_mirror)
+let reset_gap = v(vqd) - v(xdut.reset_mirror)
+meas tran set_diode max set_gap from=$&settled to=125n
+meas tran reset_diode max reset_gap from=$&settled to=125n
+let mirror_vsg_v = (set_diode + reset_diode + abs(set_diode - reset_diode)) / 2
+
 * hv pull-down drains below vss
-let drain_min = (n1 + n2 - abs(n1 - n2)) / 2
+meas tran drain_set min v(xdut.set_mirror) from=$&settled to=125n
+meas tran drain_reset min v(xdut.reset_mirror) from=$&settled to=125n
+let drain_min = (drain_set + drain_reset - abs(drain_set - drain_reset)) / 2
 let drain_undershoot_v = (abs(drain_min) - drain_min) / 2
 
-* set to qgate mid-swing, both set cycles
-meas tran set1 trig v(set) val=$&half rise=1 td=9n targ v(qgate) val=$&middle fall=1 td=9n
-meas tran set2 trig v(set) val=$&half rise=1 td=34n targ v(qgate) val=$&middle fall=1 td=34n
+* set to qgate mid-swing, cycle and hold
+meas tran set1 trig v(set) val=$&half rise=1 td=14n targ v(qgate) val=$&middle fall=1 td=14n
+meas tran set2 trig v(set) val=$&half rise=1 td=69n targ v(qgate) val=$&middle fall=1 td=69n
 let delay_ns = (set1 + set2 + abs(set1 - set2)) / 2 * 1e9
 
-* reset to qoff rising, both reset cycles
-meas tran reset1 trig v(reset) val=$&half rise=1 td=19n targ v(qoff) val=$&half rise=1 td=19n
-meas tran reset2 trig v(reset) val=$&half rise=1 td=44n targ v(qoff) val=$&half rise=1 td=44n
+* reset to qoff rising, cycle and hold
+meas tran reset1 trig v(reset) val=$&half rise=1 td=24n targ v(qoff) val=$&half rise=1 td=24n
+meas tran reset2 trig v(reset) val=$&half rise=1 td=109n targ v(qoff) val=$&half rise=1 td=109n
 let qoff_delay_ns = (reset1 + reset2 + abs(reset1 - reset2)) / 2 * 1e9
 
 * anode from ground to 90% of vq
-meas tran lift trig v(set) val=$&half rise=1 td=9n targ v(anode) val=$&top rise=1 td=9n
+meas tran lift trig v(set) val=$&half rise=1 td=14n targ v(anode) val=$&top rise=1 td=14n
 let quench_ns = lift * 1e9
 
-* one channel-like cycle, 9.5 to 33 ns
-meas tran charge_vq integ i(vvq) from=9.5n to=33n
-meas tran charge_vqd integ i(vvqd) from=9.5n to=33n
-meas tran charge_vql integ i(vvql) from=9.5n to=33n
-meas tran charge_vdd integ i(vvdd) from=9.5n to=33n
+* one quench cycle, 14 to 40 ns
+meas tran charge_vq integ i(vvq) from=14n to=40n
+meas tran charge_vqd integ i(vvqd) from=14n to=40n
+meas tran charge_vql integ i(vvql) from=14n to=40n
+meas tran charge_vdd integ i(vvdd) from=14n to=40n
 let vq_charge_pc = -charge_vq * 1e12
 let energy_pj = -(quench * charge_vqd + low * charge_vql + supply * charge_vdd) * 1e12
 
+echo "stuck = $&stuck"
 echo "low_error_v = $&low_error_v"
 echo "floor_margin_v = $&floor_margin_v"
 echo "min_node_v = $&min_node_v"
+echo "mirror_vsg_v = $&mirror_vsg_v"
 echo "drain_undershoot_v = $&drain_undershoot_v"
 echo "delay_ns = $&delay_ns"
 echo "qoff_delay_ns = $&qoff_delay_ns"

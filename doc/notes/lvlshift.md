@@ -1,84 +1,107 @@
 # Low-to-high translator (L2)
 
-The translator (`lvlshift`) is the high-side latch L2. Its two inputs come from low-side logic and each one drives
-an sg13_hv_nmos pull-down (M4 for set, M7 for reset) onto one node of a cross-coupled lv latch between vqd and vql.
-The pull-downs conduct only for a short pulse after an input edge, so no current flows while an input is held. The
-cell has no vdd pin, so each pulse generator is powered from its own input. On a rising edge of set, M1 passes set
-to `set_pulse` until R1 and C1 raise `set_delay` and M2 ends the pulse, after 0.7 ns at ff_hot and 1.9 ns at
-ss_cold. C2 couples the edge straight onto `set_pulse`, and R2 holds the hv gate low between edges. The reset side
-is the same with a longer R3.
+The translator (`lvlshift`) is the high-side latch L2. Its inputs are levels from the low side, and each one drives
+an sg13_hv_nmos (M1 for set, M2 for reset) that conducts for as long as the input is high. The drain of M1 is not a
+latch node. It is held up by the diode-connected lv pMOS M3, whose mirror M4 (gain 4) lifts `q`. The pull-down
+current is therefore turned into a pull-up on the latch, and the drain cannot fall further than one pMOS
+source-gate voltage below vqd (0.75 to 1.04 V in the corner runs), which keeps it above vql at every corner and
+every vq. The reset side (M2, M5, M6) lifts `qb` in the same way.
 
-M4 pulls `set_node` down against only the weak keeper M8, because the accelerator pair M12 and M13 is off in the
-reset state. As `set_node` falls, M14 and M15 lift `reset_node`, which turns on the clamp M9 before `set_node`
-reaches vql. M9 then holds `set_node` within 0.1 V of vql for the rest of the pulse, and M15 turns off once
-`reset_copy` shows that `reset_node` is up. The outputs are buffered from the latch nodes, so `q` rises as soon as
-`set_node` passes the high trip point of M16 and M17. The lv nMOS bodies sit at vql in an isolated p-well (D1).
+The latch itself is a pair of weak cross-coupled inverters (M7 to M10) with the lv nMOS bodies at vql in an
+isolated p-well (D1). As M4 lifts `q`, M10 pulls `qb` to vql and M7 turns off, so the far node is brought down by
+the latch's own nMOS and nothing else pulls on it. Once a side has flipped, its mirror keeps pushing a node that is
+already at vqd, so no current flows through the latch while the input stays high. `q` and `qb` are the latch nodes
+and drive the quench driver directly, which removes the output buffer of the earlier cell from the set path.
 
-Reset is dominant. M3 holds `set_pulse` low while reset is high, so a set edge under a high reset does nothing, and
-when both rise together the longer reset pulse outlasts whatever part of the set pulse got through. The latch acts
-on edges only. It holds its state while both inputs are low, and a reset held high does not restore a latch that
-has been upset. A supply ramp gives no edge, so the power-up state is the latch's own. It came up set, which is the
-gated phase, in every ramp run outside the benches: vdd to 1.2 V and vq to 2.5 V over 1 us at tt (vdd first, vq
-first and together) and at ff, 85 C, and over 100 ns at ss, -20 C, with set high, reset high or both low.
+In the channel the inputs come from a handshake with hlshift: set = command·qoff and reset = !command·!qoff. Each
+input falls 1 to 3 ns after the latch has flipped, once qoff reports the new state, and a pull-down keeps pulling
+for as long as the command and the reported state differ. A missed or partial flip is therefore retried, and a
+command pulse shorter than the translator ends with the latch following the handshake back to the command. Set and
+reset are never high together. While an input is high, the hv pull-down draws its current from vqd through the
+diode, up to about 0.3 mA at ff, -20 C, 1.32 V.
 
 | port | direction | function |
 |---|---|---|
-| set | input, 0 to vdd | a rising edge while reset is low sets the latch |
-| reset | input, 0 to vdd | a rising edge resets the latch, a high level blocks set |
-| q | output, vql to vqd | at vqd after set (quench wanted), at vql after reset |
-| qb | output, vql to vqd | complement of q |
+| set | input, 0 to vdd | high pulls `q` to vqd (quench wanted) |
+| reset | input, 0 to vdd | high pulls `qb` to vqd (quench off) |
+| q | output, vql to vqd | latch node, at vqd after set |
+| qb | output, vql to vqd | latch node, complement of q |
 | vqd, vql | supply | high-side domain, vqd - vql = vdd |
-| vss | supply | ground, sources of M4 and M7, substrate |
+| vss | supply | ground, sources of M1 and M2, substrate |
 
 | device | size | reason |
 |---|---|---|
-| M4, M7 | sg13_hv_nmos 3 um / 0.45 um | beat the keeper at every corner, a wider device only slows its own gate |
-| M8, M10 | 0.15 um / 0.3 um | keepers, weak so that M4 and M7 switch the latch quickly |
-| M9, M11 | 2.5 um | clamps, hold the pulled node within 0.1 V of vql while M4 or M7 still conducts |
-| M12 to M15 | 3 um | accelerators, raise the far node before the near node reaches vql |
-| M20 to M23 | 0.5 um | copies of the latch nodes that switch the accelerators off |
-| R1, R3 | rhigh 0.5 um x 12 um and 16 um | pulse length with C1 and C3 (4 um square cap_cmim) |
+| M1, M2 | sg13_hv_nmos 3 um / 0.45 um, 2 fingers | about 90 uA at ss_cold with 1.08 V on the gate, and a shared drain keeps the mirror node light |
+| M3, M5 | 2 um / 0.13 um, diode | source-gate voltage at most 1.04 V at ff_cold_high (1 um reached 1.32 V) |
+| M4, M6 | 8 um / 0.13 um | mirror gain 4, overpowers M8 or M10 by a wide margin at ss_cold |
+| M7, M9 | 0.15 um / 0.3 um | keepers, hold the high node while both inputs are low |
+| M8, M10 | 0.2 um / 0.13 um | hold the low node within 3 mV of vql, weak enough for the mirrors |
+| C1 to C4 | 2 fF | wire estimates |
 
-The cell draws no static current. After the pulses only leakage flows, about 0.1 uA from vqd at ff_hot.
+The cell draws no static current while both inputs are low.
 
 ## Results
 
-Schematic with wire estimates, from `benches/lvlshift.spice` in the CI run of `signoff run signoff/bhiqa.toml`, with hlshift's level feed in place: the translator drives the quench driver, whose 60 um
-quench pMOS lifts a 0.7 pF anode from ground, and hlshift senses the quench gate. set and reset come from kit
-inverters. The deck runs a channel-like cycle, a cycle of 2 ns input pulses with the latch holding alone in
-between, both inputs rising together and a set edge under a high reset. quench_ns is a full swing from ground,
-unlike the channel, where the avalanche leaves the anode at 2.0 V. vq_charge_pc and energy_pj cover one
-channel-like cycle. low_error_v and floor_margin_v are the project rows.
+Schematic with wire estimates, from `benches/lvlshift.spice` run by `signoff sim signoff/bhiqa.toml lvlshift
+--corner tt,ss_cold,ff_hot --at vq=1.5,2.5,3.3` and `signoff sim signoff/crossings.toml lvlshift`. The bench
+closes the handshake as in the channel. A command from a PWL source passes through a kit inverter, set and reset
+are sg13g2_nor2_2 gates of the command and of qoff, which is hlshift's output sensing the real quench gate, and qoff
+carries the loads it has in the channel. The translator drives the quench driver into a 0.7 pF anode that a bench
+device clears once the quench is reported off. The supplies ramp up with the command low, and the deck then runs a
+10 ns quench cycle, command pulses of 0.3 ns and 1 ns, and a 40 ns quench while the latch holds alone.
 
-| corner, vq | low_error_v | floor_margin_v | min_node_v | delay_ns | qoff_delay_ns | quench_ns | vq_charge_pc | energy_pj |
+The deck checks the final state after each case against the command (q, qb, the quench gate and qoff). A wrong
+state prints `stuck = 1` and adds 1 V to low_error_v, so the row fails. floor_margin_v is taken over every
+high-side node of lvlshift and qdrv after power-up, mirror_vsg_v is the largest source-gate voltage of M3 and M5,
+and drain_undershoot_v is the depth of the hv drains below vss. delay_ns runs from set to the quench gate's
+mid-swing, qoff_delay_ns from reset to qoff, quench_ns from set to the anode at 90% of vq from ground, and
+vq_charge_pc and energy_pj cover one quench cycle. `stuck` was 0 and drain_undershoot_v 0 V in every run.
+
+| corner, vq | low_error_v | floor_margin_v | mirror_vsg_v | delay_ns | qoff_delay_ns | quench_ns | vq_charge_pc | energy_pj |
 |---|---|---|---|---|---|---|---|---|
-| tt, 1.5 V | 0.000 | 0.053 | 0.253 | 0.478 | 0.966 | 1.71 | 1.15 | 1.01 |
-| tt, 2.5 V | 0.000 | 0.054 | 1.254 | 0.457 | 0.934 | 2.33 | 1.88 | 1.41 |
-| tt, 3.3 V | 0.000 | 0.054 | 2.054 | 0.443 | 0.916 | 2.84 | 2.46 | 1.77 |
-| ss_cold, 1.5 V | 0.000 | 0.035 | 0.355 | 0.854 | 1.691 | 3.67 | 1.14 | 0.78 |
-| ss_cold, 2.5 V | 0.000 | 0.035 | 1.355 | 0.800 | 1.620 | 5.20 | 1.87 | 1.10 |
-| ss_cold, 3.3 V | 0.000 | 0.035 | 2.155 | 0.768 | 1.575 | 6.42 | 2.45 | 1.40 |
-| ff_hot, 1.5 V | 0.000 | 0.045 | 0.125 | 0.330 | 0.680 | 1.07 | 1.17 | 1.33 |
-| ff_hot, 2.5 V | 0.000 | 0.039 | 1.119 | 0.316 | 0.653 | 1.40 | 1.90 | 1.73 |
-| ff_hot, 3.3 V | 0.000 | 0.038 | 1.918 | 0.308 | 0.641 | 1.67 | 2.48 | 2.08 |
+| tt, 1.5 V | 0.002 | 0.056 | 0.894 | 0.257 | 0.914 | 1.20 | 1.17 | 1.47 |
+| tt, 2.5 V | 0.002 | 0.055 | 0.927 | 0.245 | 0.896 | 1.67 | 1.91 | 2.12 |
+| tt, 3.3 V | 0.002 | 0.054 | 0.943 | 0.238 | 0.886 | 2.05 | 2.50 | 2.68 |
+| ss_cold, 1.5 V | 0.003 | 0.061 | 0.864 | 0.403 | 1.610 | 2.54 | 1.16 | 1.15 |
+| ss_cold, 2.5 V | 0.002 | 0.059 | 0.888 | 0.379 | 1.574 | 3.72 | 1.89 | 1.69 |
+| ss_cold, 3.3 V | 0.002 | 0.059 | 0.904 | 0.364 | 1.551 | 4.65 | 2.48 | 2.17 |
+| ff_hot, 1.5 V | 0.002 | 0.041 | 0.882 | 0.190 | 0.638 | 0.76 | 1.19 | 1.81 |
+| ff_hot, 2.5 V | 0.002 | 0.040 | 0.928 | 0.181 | 0.625 | 1.01 | 1.93 | 2.60 |
+| ff_hot, 3.3 V | 0.002 | 0.039 | 0.945 | 0.176 | 0.619 | 1.21 | 2.51 | 3.23 |
+| ss_hot_low, 1.5 V | 0.003 | 0.064 | 0.791 | 0.454 | 1.544 | 2.20 | 1.16 | 1.09 |
+| ss_hot_low, 2.5 V | 0.003 | 0.062 | 0.815 | 0.427 | 1.508 | 3.12 | 1.90 | 1.57 |
+| ss_hot_low, 3.3 V | 0.003 | 0.061 | 0.830 | 0.410 | 1.486 | 3.85 | 2.48 | 2.00 |
+| ff_cold_high, 1.5 V | 0.002 | 0.050 | 0.977 | 0.161 | 0.595 | 0.70 | 1.19 | 1.91 |
+| ff_cold_high, 2.5 V | 0.002 | 0.048 | 1.026 | 0.154 | 0.584 | 0.95 | 1.92 | 2.79 |
+| ff_cold_high, 3.3 V | 0.002 | 0.050 | 1.042 | 0.151 | 0.579 | 1.16 | 2.51 | 3.51 |
+| ff_hot_low, 1.5 V | 0.002 | 0.051 | 0.748 | 0.279 | 0.914 | 1.29 | 1.17 | 1.26 |
+| ff_hot_low, 2.5 V | 0.002 | 0.050 | 0.774 | 0.265 | 0.895 | 1.79 | 1.91 | 1.82 |
+| ff_hot_low, 3.3 V | 0.002 | 0.049 | 0.788 | 0.257 | 0.884 | 2.20 | 2.49 | 2.30 |
+| ss_cold_bcs, 1.5 V | 0.003 | 0.061 | 0.864 | 0.399 | 1.594 | 2.54 | 1.15 | 1.13 |
+| ss_cold_bcs, 2.5 V | 0.002 | 0.060 | 0.889 | 0.376 | 1.558 | 3.71 | 1.89 | 1.66 |
+| ss_cold_bcs, 3.3 V | 0.002 | 0.058 | 0.904 | 0.361 | 1.536 | 4.64 | 2.48 | 2.14 |
+| ff_hot_wcs, 1.5 V | 0.002 | 0.044 | 0.882 | 0.191 | 0.644 | 0.76 | 1.19 | 1.83 |
+| ff_hot_wcs, 2.5 V | 0.002 | 0.043 | 0.928 | 0.183 | 0.632 | 1.01 | 1.93 | 2.63 |
+| ff_hot_wcs, 3.3 V | 0.002 | 0.043 | 0.945 | 0.178 | 0.625 | 1.22 | 2.52 | 3.27 |
 
-drain_undershoot_v is 0 everywhere, because the pull-down drains are the latch nodes and never go below vql - 0.1
-V. The minimum high-side node is taken over lvlshift, the quench driver and the high side of hlshift. Mismatch and
-the process crossings have not been run.
+The lowest high-side node in every run is a latch node or a node of the quench driver, which capacitive coupling
+takes 36 to 61 mV below vql as the quench gate switches. qoff_delay_ns is set mostly by hlshift. The energy is
+higher than with the edge-pulsed cell because each pull-down draws from vqd until qoff reports the new state.
+Mismatch has not been run.
 
 ## Design failures
 
-The first latch had 0.3 um keepers, 4 um pull-downs and no accelerators. At tt with vq = 2.5 V, `set_node` fell to
-0.82 V against vql = 1.3 V, because `reset_node` had not yet risen to turn on the clamp when `set_node` reached
-vql. Keepers strong enough to win that race made M4 fight them, and set to quench gate took 1.2 to 1.4 ns at
-ss_cold. The keepers are now 0.15 um / 0.3 um and the accelerators carry the far node only during a transition.
+The edge-pulsed cell (an rhigh and cap_cmim differentiator in front of each pull-down) acted once per input edge
+and never retried. At ss, -20 C, 1.08 V with bcs passives, the reset pulse reached only 0.87 V for 1.4 ns, the
+latch did not flip and the quench stayed on. Level inputs from the handshake replace the pulses, so the pull-down
+acts for as long as the command and the reported state differ.
 
-With 0.15 um nMOS in the copy inverters, `reset_copy` was dragged 0.12 V below vql at ff_hot by the gate charge of
-M15 as it turned on. The copy inverters were widened to 0.5 um, which leaves at least 35 mV of floor margin.
+A first level-driven version kept the hv drains on the latch nodes, with the latch nMOS holding the pulled node at
+vql. The clamp on the pulled node turns on only once the far node has risen, and the far node's pull-up fights the
+wide nMOS that holds it low, so the pulled node raced the far node down to vql. With 3 um pull-downs, 2.5 um latch
+nMOS and gated pMOS accelerators, floor_margin_v was 0.02 to 0.06 V but set to quench gate took 0.55 ns at ss_cold
+with vq = 1.5 V. 4 um pull-downs gave 0.39 ns and a node 0.13 to 0.19 V below the floor limit at ss_cold and
+ff_cold_high. The pMOS mirrors remove the race, because nothing from the low side pulls on a latch node any more.
 
-Set to quench gate and reset to qoff still miss their targets at ss_cold (about 0.8 ns against 0.5 ns and 1.6 ns
-against 1 ns). M4 sees at most 1.08 V on its gate against a threshold near 0.75 V at -20 C. A set driver four times
-stronger (sg13g2_inv_4) gave only 0.58 to 0.63 ns. An lv nMOS pull-down under an hv nMOS cascode gated at vpass
-gave 0.52 to 0.55 ns but pulled `set_node` 0.5 V below vql, and it would need vpass in the port list. The 60 um
-quench pMOS, which lifts the anode from 2.0 V to 2.25 V within 0.6 ns of the gate's mid-swing at ss_cold, takes up
-part of the difference in the quench edge budget.
+With 1 um diodes the source-gate voltage of M3 reached 1.32 V at ff_cold_high with vq = 3.3 V, the thin-oxide
+limit. 2 um diodes keep it at 1.04 V.

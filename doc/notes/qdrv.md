@@ -1,9 +1,14 @@
 # Quench driver
 
-The quench driver (`qdrv`) is three lv inverters between vqd and vql, tapered by about 4 per stage, and the quench
-pMOS M7 (sg13_hv_pmos, source and n-well at vq, drain at the anode). A high `in` (q of L2) drives `qgate` to vql
-and turns the quench pMOS on with a gate drive of vdd. `qgate` is brought out so that hlshift senses the real gate.
-The lv nMOS bodies sit at vql in an isolated p-well (D1).
+The quench driver (`qdrv`) is three lv inverters between vqd and vql and the quench pMOS M7 (sg13_hv_pmos, source
+and n-well at vq, drain at the anode). A high `in` (q of L2) drives `qgate` to vql and turns the quench pMOS on with
+a gate drive of vdd. `qgate` is brought out so that hlshift senses the real gate. The lv nMOS bodies sit at vql in
+an isolated p-well (D1).
+
+The inverters are skewed toward the quench edge. The devices that switch when the quench turns on (M2, M3, M6) are
+wide, and the others are smaller, so each stage loads the one before it less for the same drive on that edge.
+The turn-off edge is slower, which shows in qoff_delay_ns but not in the dead time, because the reset starts only
+once qoff has reported the quench off.
 
 | port | direction | function |
 |---|---|---|
@@ -16,11 +21,33 @@ The lv nMOS bodies sit at vql in an isolated p-well (D1).
 
 | device | size | reason |
 |---|---|---|
-| M1, M2 | 1.6 um, 0.8 um | first stage, light load on q |
-| M3, M4 | 6 um, 3 um | second stage |
-| M5, M6 | 24 um, 12 um, 8 fingers | drive the quench gate, about 0.2 pF with its Miller charge |
-| M7 | 60 um / 0.4 um, 12 fingers | lifts 0.7 pF from 2.0 V to 2.25 V within 0.6 ns of the gate's mid-swing at ss_cold |
+| M1, M2 | 1.5 um, 1.5 um | first stage, light load on the latch node q, wide nMOS for the quench edge |
+| M3, M4 | 8 um, 3 um, 2 fingers | second stage, wide pMOS for the quench edge |
+| M5, M6 | 24 um, 16 um, 8 fingers | drive the gate of the 80 um quench pMOS, wide nMOS for the quench edge |
+| M7 | 80 um / 0.4 um, 16 fingers | quench edge of 2.01 ns at ss_cold (2.2 ns target), adds about 24 fF to the anode |
 
-With the anode starting at 2.0 V, 40 um took 0.85 ns and 80 um 0.48 ns from the gate's mid-swing to 2.25 V at
-ss_cold. 60 um is used because the translator misses its ss_cold target (see the lvlshift note). The driver is
-measured in `benches/lvlshift.spice`.
+The anode capacitance of M7 was taken from an ac run at tt with the pMOS off and the anode at 1 V (18 fF at 60 um,
+24 fF at 80 um).
+
+## Results
+
+Schematic with wire estimates, `benches/channel.spice` with the bench diode at vq = 2.5 V, driven by the new
+translator. The channel still drives L2 with its earlier set and reset terms.
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| onset to anode at 90% of vq, ns | 1.34 | 2.01 | 1.02 |
+| onset to quench gate mid-swing, ns | 0.93 | 1.33 | 0.73 |
+| onset to count, ns | 0.79 | 1.11 | 0.61 |
+
+At ss_cold, 60 um gave 2.18 ns and 70 um 2.09 ns from onset to the anode at 90% of vq in the same bench. At vq =
+3.3 V the channel bench does not find its operating point at ss_cold (the isolbox diode, also with the earlier
+cells). A copy of the bench with the supplies ramped over 2 ns gave 1.89 ns at ss_cold with 80 um (3 ns target).
+The driver is also measured in `benches/lvlshift.spice` (delay_ns, quench_ns).
+
+## Design failures
+
+With the 60 um quench pMOS and the earlier taper of 4 per stage, onset to the anode at 90% of vq was 2.52 ns at
+ss_cold against 2.2 ns, with 0.80 ns of it from the translator's set input to the quench gate. The skewed stages
+and the faster translator bring set to quench gate to 0.38 ns at ss_cold (vq = 2.5 V), and the wider pMOS does the
+rest.
