@@ -30,12 +30,17 @@ xnholddrive nhold nhold_n vdd 0 sg13g2_inv_1
 xnoise forced pass nhold ctrls ndet nvpass vqd vdd 0 sense
 xndetload nset1 ndet nhold vdd 0 sg13g2_nor2_1
 
+* trip point: a third copy whose anode ramps slowly, because the cell's pump oscillator rules out a DC sweep
+vramp ramped 0 pwl(0 0 20n 0 220n 1.2)
+xtrip ramped pass nhold ctrls tdet tvpass vqd vdd 0 sense
+xtdetload tset1 tdet nhold vdd 0 sg13g2_nor2_1
+
 .control
-save v(vdd) v(ndet) v(xnoise.sense) v(forced)
-dc vforce 0 1.2 1m
+save v(vdd) v(tdet) v(xtrip.sense) v(ramped)
+tran 100p 240n
 let half = v(vdd)[0] / 2
-meas dc anode_trip find v(forced) when v(ndet)=$&half fall=1
-meas dc trip_v find v(xnoise.sense) when v(ndet)=$&half fall=1
+meas tran anode_trip find v(ramped) when v(tdet)=$&half fall=1
+meas tran trip_v find v(xtrip.sense) when v(tdet)=$&half fall=1
 set anode_trip = "$&anode_trip"
 set trip = "$&trip_v"
 
