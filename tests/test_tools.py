@@ -45,19 +45,22 @@ def test_devices_follow_the_hierarchy(cases):
 def test_worst_device_and_pair(cases):
     rows = device_stress.stress(device_stress.devices((cases / "stress_netlist.spice").read_text()),
                                 device_stress.read_ascii_raw(cases / "stress.raw"))
-    worst = {path: (value, pair) for path, _, value, pair, _ in rows}
+    worst = {path: (value, pair) for path, _, value, pair, _, _ in rows}
     # x2 pMOS: gate at -0.3 V against a drain at 1.5 V
     assert worst["xdut.x2.xp0"] == (pytest.approx(1.8), "gd")
     # x1's nMOS: drain at -0.3 V, gate at 1.2 V
     assert worst["xdut.x1.xn0"] == (pytest.approx(1.5), "gd")
     # the thick-oxide device is ranked by its own limit, so a thin one over 1.45 V comes first
     assert rows[0][1].startswith("sg13_lv") and rows[-1][0] == "xdut.xh1"
+    # over 1.45 V only at the middle point, which stands for the 1 ns step before it
+    over = {path: time for path, *_, time in rows}
+    assert over["xdut.x2.xp0"] == pytest.approx(1e-9) and over["xdut.xh1"] == 0
 
 
 def test_ranking_in_both_orders():
     found = [("a", "sg13_lv_nmos", {"drain": "x", "gate": "0", "source": "0", "body": "0"}),
              ("b", "sg13_lv_nmos", {"drain": "y", "gate": "0", "source": "0", "body": "0"})]
-    waves = {"x": np.array([0.0, 1.0]), "y": np.array([0.0, 1.4])}
+    waves = {"x": np.array([0.0, 1.0]), "y": np.array([0.0, 1.4]), "time": np.array([0.0, 1e-9])}
     assert [row[0] for row in device_stress.stress(found, waves)] == ["b", "a"]
     assert [row[0] for row in device_stress.stress(found[::-1], waves)] == ["b", "a"]
 

@@ -7,6 +7,7 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -104,27 +105,32 @@ def read_ascii_raw(path):
 
 
 def stress(found, waves):
-    """Each device's largest terminal-to-terminal voltage, its pair, and its limit."""
+    """Each device's largest terminal-to-terminal voltage, its pair, its limit, and how long any pair spends
+    over the limit (needs the time vector; 0 without it)."""
     length = len(next(iter(waves.values())))
     zero = np.zeros(length)
+    steps = np.diff(waves["time"], prepend=waves["time"][0]) if "time" in waves else zero
     rows = []
     for path, model, nodes in found:
-        worst, pair = -1.0, None
+        worst, pair, over = -1.0, None, np.zeros(length, dtype=bool)
         for first, second in PAIRS:
             try:
                 a = zero if nodes[first] == "0" else waves[nodes[first]]
                 b = zero if nodes[second] == "0" else waves[nodes[second]]
             except KeyError as missing:
                 raise StressError(f"{path}: node {missing} was not saved") from None
-            value = float(np.max(np.abs(a - b)))
+            difference = np.abs(a - b)
+            over |= difference > LIMITS[model]
+            value = float(np.max(difference))
             if value > worst:
                 worst, pair = value, f"{first[0]}{second[0]}"
-        rows.append((path, model, worst, pair, LIMITS[model]))
+        rows.append((path, model, worst, pair, LIMITS[model], float(np.sum(steps[over]))))
     return sorted(rows, key=lambda row: row[2] / row[4], reverse=True)
 
 
-def rerun(folder):
-    """The folder's deck with its control block replaced by the same transient saving every node."""
+def rerun(folder, init):
+    """The folder's deck with its control block replaced by the same transient saving every node, run with the
+    kit's .spiceinit and the configuration's own init lines."""
     deck = (folder / "run.sp").read_text()
     control = re.search(r"^\.control$(.*?)^\.endc$", deck, re.M | re.S)
     if not control:
@@ -135,7 +141,7 @@ def rerun(folder):
     block = f".control\nset filetype=ascii\nsave all\n{transient.group(0).strip()}\nwrite stress.raw\n.endc"
     (folder / "stress.sp").write_text(deck[:control.start()] + block + deck[control.end():])
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
-    (folder / ".spiceinit").write_text(kit.read_text() + "\nset num_threads=1\n")
+    (folder / ".spiceinit").write_text(kit.read_text() + "\nset num_threads=1\n" + "".join(f"{line}\n" for line in init))
     environment = dict(os.environ, PDK="ihp-sg13g2")
     result = subprocess.run(["ngspice", "-b", "stress.sp"], cwd=folder, capture_output=True, text=True,
                             env=environment)
@@ -153,19 +159,21 @@ def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folder", type=Path)
     parser.add_argument("--most", type=int, default=25)
+    parser.add_argument("--config", type=Path, default=Path("signoff/bhiqa.toml"))
     options = parser.parse_args(argv)
     try:
-        text, raw = rerun(options.folder)
+        init = tomllib.loads(options.config.read_text()).get("spice", {}).get("init", [])
+        text, raw = rerun(options.folder, init)
         rows = stress(devices(text), read_ascii_raw(raw))
-    except (StressError, OSError) as problem:
+    except (StressError, OSError, tomllib.TOMLDecodeError) as problem:
         print(f"device_stress: {problem}", file=sys.stderr)
         return 1
     over = [row for row in rows if row[2] > row[4]]
     print(f"{len(rows)} MOS, {len(over)} over their limit")
-    print("| device | model | largest (V) | pair | limit (V) |")
-    print("|---|---|---|---|---|")
-    for path, model, worst, pair, limit in rows[:options.most]:
-        print(f"| {path} | {model} | {worst:.3f} | {pair} | {limit:.2f} |")
+    print("| device | model | largest (V) | pair | limit (V) | over the limit (ps) |")
+    print("|---|---|---|---|---|---|")
+    for path, model, worst, pair, limit, over in rows[:options.most]:
+        print(f"| {path} | {model} | {worst:.3f} | {pair} | {limit:.2f} | {over * 1e12:.0f} |")
     return 0
 
 
