@@ -1,0 +1,181 @@
+hlshift: quench gate through the real driver, reported to the low side, edges, level feeds and power-up
+.include ../build/netlist/qdrv.spice
+.include ../build/netlist/hlshift.spice
+.param vql = {vq - vdd}
+.param swing = 0.05n
+
+vvdd vdd 0 {vdd}
+vvq vq 0 {vq}
+vvqd vqd 0 {vq}
+vvql vql 0 {vql}
+vvpass vpass 0 {vdd + 0.75}
+vbench vbench 0 {vdd}
+
+* one quench channel: the command is a fraction of the high-side supply, referred to vql, buffered by
+* two kit inverters between vqd and vql, and the anode is cleared by a bench hv nMOS while the quench is off
+.subckt quench fraction clear_n qgate vq vqd vql vbench
+bcommand command 0 v = v(vql) + v(fraction) * (v(vqd) - v(vql))
+xcommand1 command_n command vqd vql sg13g2_inv_1
+xcommand2 command_buf command_n vqd vql sg13g2_inv_1
+xqdrv command_buf qgate anode vq vqd vql 0 qdrv
+canode anode 0 0.7p
+xcleardrive clear clear_n vbench 0 sg13g2_inv_1
+xclear anode clear 0 0 sg13_hv_nmos w=20u l=0.45u ng=4 m=1
+.ends quench
+
+* the translator under test, its supplies through ammeters, qoff loaded by two kit inputs
+.subckt reporter qgate qoff vqd vql vpass vdd
+vsense_qd vqd vqd_dut 0
+vsense_dd vdd vdd_dut 0
+xdut qgate qoff vqd_dut vql vpass vdd_dut 0 hlshift
+xload1 qoff_n1 qoff vdd 0 sg13g2_inv_1
+xload2 qoff_n2 qoff vdd 0 sg13g2_inv_1
+.ends reporter
+
+* main case: quench on for 10 ns at 20 ns, a 1 ns quench at 50 ns, a 200 ns quench from 80 ns
+vfraction_m fraction_m 0 pwl(0 0 20n 0 {20n + swing} 1 30n 1 {30n + swing} 0 50n 0 {50n + swing} 1 51n 1
++ {51n + swing} 0 80n 0 {80n + swing} 1 280n 1 {280n + swing} 0)
+vclear_m clear_n_m 0 pwl(0 0 19.5n 0 19.55n {vdd} 32n {vdd} 32.05n 0 49.5n 0 49.55n {vdd} 53n {vdd} 53.05n 0
++ 79.5n 0 79.55n {vdd} 282n {vdd} 282.05n 0)
+xquench_m fraction_m clear_n_m qgate_m vq vqd vql vbench quench
+xreport_m qgate_m qoff_m vqd vql vpass vdd reporter
+
+* latch forced to the wrong report at the operating point, quench held off (f1) and on (f2)
+vfraction_f1 fraction_f1 0 0
+vclear_f1 clear_n_f1 0 0
+xquench_f1 fraction_f1 clear_n_f1 qgate_f1 vq vqd vql vbench quench
+xreport_f1 qgate_f1 qoff_f1 vqd vql vpass vdd reporter
+vfraction_f2 fraction_f2 0 1
+vclear_f2 clear_n_f2 0 {vdd}
+xquench_f2 fraction_f2 clear_n_f2 qgate_f2 vq vqd vql vbench quench
+xreport_f2 qgate_f2 qoff_f2 vqd vql vpass vdd reporter
+.ic v(xreport_f1.xdut.on_state)={vdd} v(xreport_f1.xdut.off_state)=0
+.ic v(xreport_f2.xdut.on_state)=0 v(xreport_f2.xdut.off_state)={vdd}
+
+* power-up from 0 V: vdd first (p1, p3) or vq first (p2, p4), quench off (p1, p2) or on (p3, p4) at
+* power-up, toggled at 150 ns and back at 200 ns
+vvdd_early vdd_early 0 pwl(0 0 5n 0 55n {vdd})
+vvq_early vq_early 0 pwl(0 0 5n 0 55n {vq})
+vvql_early vql_early 0 pwl(0 0 5n 0 55n {vql})
+vvdd_late vdd_late 0 pwl(0 0 60n 0 110n {vdd})
+vvq_late vq_late 0 pwl(0 0 60n 0 110n {vq})
+vvql_late vql_late 0 pwl(0 0 60n 0 110n {vql})
+vfraction_up fraction_up 0 pwl(0 0 150n 0 {150n + swing} 1 200n 1 {200n + swing} 0)
+vfraction_down fraction_down 0 pwl(0 1 150n 1 {150n + swing} 0 200n 0 {200n + swing} 1)
+vclear_up clear_n_up 0 pwl(0 0 149.5n 0 149.55n {vdd} 202n {vdd} 202.05n 0)
+vclear_down clear_n_down 0 pwl(0 {vdd} 152n {vdd} 152.05n 0 199.5n 0 199.55n {vdd})
+xquench_p1 fraction_up clear_n_up qgate_p1 vq_late vq_late vql_late vbench quench
+xreport_p1 qgate_p1 qoff_p1 vq_late vql_late vpass vdd_early reporter
+xquench_p2 fraction_up clear_n_up qgate_p2 vq_early vq_early vql_early vbench quench
+xreport_p2 qgate_p2 qoff_p2 vq_early vql_early vpass vdd_late reporter
+xquench_p3 fraction_down clear_n_down qgate_p3 vq_late vq_late vql_late vbench quench
+xreport_p3 qgate_p3 qoff_p3 vq_late vql_late vpass vdd_early reporter
+xquench_p4 fraction_down clear_n_down qgate_p4 vq_early vq_early vql_early vbench quench
+xreport_p4 qgate_p4 qoff_p4 vq_early vql_early vpass vdd_late reporter
+
+.control
+save v(qgate_m) v(qoff_m) v(qoff_f1) v(qoff_f2) v(qoff_p1) v(qoff_p2) v(qoff_p3) v(qoff_p4)
++ v(qgate_p1) v(qgate_p2) v(qgate_p3) v(qgate_p4)
++ v(xreport_m.xdut.on_sense) v(xreport_m.xdut.off_sense) v(xreport_m.xdut.on_state) v(xreport_m.xdut.off_state)
++ v(xreport_m.xdut.quench_on) v(xreport_m.xdut.quench_off) v(xreport_m.xdut.delay1) v(xreport_m.xdut.delay2)
++ v(xreport_m.xdut.delay3) v(xreport_m.xdut.on_pulse) v(xreport_m.xdut.off_pulse) v(xreport_m.xdut.on_stack)
++ v(xreport_m.xdut.off_stack)
++ i(v.xreport_m.vsense_qd) i(v.xreport_m.vsense_dd)
+tran 5p 300n
+
+let supply = @vvdd[dc]
+let quench = @vvq[dc]
+let low = @vvql[dc]
+let half = supply / 2
+let middle = quench - supply / 2
+
+* qgate mid-swing to qoff at vdd/2, for the 10 ns, 1 ns and 200 ns quench. A measure that fails keeps -1,
+* and one longer than 5 ns has caught a later edge, so both count as failed.
+let on1 = -1
+let on2 = -1
+let on3 = -1
+let off1 = -1
+let off2 = -1
+let off3 = -1
+meas tran on1 trig v(qgate_m) val=$&middle fall=1 td=19n targ v(qoff_m) val=$&half fall=1 td=19n
+meas tran off1 trig v(qgate_m) val=$&middle rise=1 td=29n targ v(qoff_m) val=$&half rise=1 td=29n
+meas tran on2 trig v(qgate_m) val=$&middle fall=1 td=49n targ v(qoff_m) val=$&half fall=1 td=49n
+meas tran off2 trig v(qgate_m) val=$&middle rise=1 td=50.5n targ v(qoff_m) val=$&half rise=1 td=50.5n
+meas tran on3 trig v(qgate_m) val=$&middle fall=1 td=79n targ v(qoff_m) val=$&half fall=1 td=79n
+meas tran off3 trig v(qgate_m) val=$&middle rise=1 td=279n targ v(qoff_m) val=$&half rise=1 td=279n
+let failed = (on1 lt 0) + (on2 lt 0) + (on3 lt 0) + (off1 lt 0) + (off2 lt 0) + (off3 lt 0)
+let failed = failed + (on1 gt 5n) + (on2 gt 5n) + (on3 gt 5n) + (off1 gt 5n) + (off2 gt 5n) + (off3 gt 5n)
+let on12 = (on1 + on2 + abs(on1 - on2)) / 2
+let on_delay_ns = (on12 + on3 + abs(on12 - on3)) / 2 * 1e9
+let off12 = (off1 + off2 + abs(off1 - off2)) / 2
+let off_delay_ns = (off12 + off3 + abs(off12 - off3)) / 2 * 1e9
+
+* settled report against the quench state
+meas tran m1 find v(qoff_m) at=19n
+meas tran m2 find v(qoff_m) at=29.5n
+meas tran m3 find v(qoff_m) at=45n
+meas tran m4 find v(qoff_m) at=75n
+meas tran m5 find v(qoff_m) at=275n
+meas tran m6 find v(qoff_m) at=299n
+meas tran f1 find v(qoff_f1) at=10n
+meas tran f2 find v(qoff_f2) at=10n
+let mismatch = failed * 1000
+let mismatch = mismatch + (m1 lt half) + (m2 gt half) + (m3 lt half) + (m4 lt half) + (m5 gt half) + (m6 lt half)
+let mismatch = mismatch + (f1 lt half) + (f2 gt half)
+meas tran p1a find v(qoff_p1) at=115n
+meas tran p1b find v(qoff_p1) at=155n
+meas tran p1c find v(qoff_p1) at=205n
+meas tran p2a find v(qoff_p2) at=115n
+meas tran p2b find v(qoff_p2) at=155n
+meas tran p2c find v(qoff_p2) at=205n
+meas tran p3a find v(qoff_p3) at=115n
+meas tran p3b find v(qoff_p3) at=155n
+meas tran p3c find v(qoff_p3) at=205n
+meas tran p4a find v(qoff_p4) at=115n
+meas tran p4b find v(qoff_p4) at=155n
+meas tran p4c find v(qoff_p4) at=205n
+let mismatch = mismatch + (p1a lt half) + (p1b gt half) + (p1c lt half) + (p2a lt half) + (p2b gt half) + (p2c lt half)
+let mismatch = mismatch + (p3a gt half) + (p3b lt half) + (p3c gt half) + (p4a gt half) + (p4b lt half) + (p4c gt half)
+
+* node extremes of the main case, low side against vss and vdd, high side against vql and vqd
+let low_min_v = vecmin(v(xreport_m.xdut.on_sense))
+let low_max_v = vecmax(v(xreport_m.xdut.on_sense))
+foreach node on_sense off_sense on_state off_state
+  let low_min_v = (low_min_v + vecmin(v(xreport_m.xdut.$node)) - abs(low_min_v - vecmin(v(xreport_m.xdut.$node)))) / 2
+  let low_max_v = (low_max_v + vecmax(v(xreport_m.xdut.$node)) + abs(low_max_v - vecmax(v(xreport_m.xdut.$node)))) / 2
+end
+let low_min_v = (low_min_v + vecmin(v(qoff_m)) - abs(low_min_v - vecmin(v(qoff_m)))) / 2
+let low_max_v = (low_max_v + vecmax(v(qoff_m)) + abs(low_max_v - vecmax(v(qoff_m)))) / 2
+let low_over_v = low_max_v - supply
+let high_min = vecmin(v(xreport_m.xdut.quench_on))
+let high_max = vecmax(v(xreport_m.xdut.quench_on))
+foreach node quench_on quench_off delay1 delay2 delay3 on_pulse off_pulse on_stack off_stack
+  let high_min = (high_min + vecmin(v(xreport_m.xdut.$node)) - abs(high_min - vecmin(v(xreport_m.xdut.$node)))) / 2
+  let high_max = (high_max + vecmax(v(xreport_m.xdut.$node)) + abs(high_max - vecmax(v(xreport_m.xdut.$node)))) / 2
+end
+let high_min_v = high_min - low
+let high_over_v = high_max - quench
+
+* settled supply currents of the main case, quench off and on
+meas tran off_vqd avg i(v.xreport_m.vsense_qd) from=15n to=19n
+meas tran off_vdd avg i(v.xreport_m.vsense_dd) from=15n to=19n
+meas tran on_vqd avg i(v.xreport_m.vsense_qd) from=270n to=275n
+meas tran on_vdd avg i(v.xreport_m.vsense_dd) from=270n to=275n
+let static_off_vqd_ua = off_vqd * 1e6
+let static_off_vdd_ua = off_vdd * 1e6
+let static_on_vqd_ua = on_vqd * 1e6
+let static_on_vdd_ua = on_vdd * 1e6
+
+echo "on_delay_ns = $&on_delay_ns"
+echo "off_delay_ns = $&off_delay_ns"
+echo "mismatch = $&mismatch"
+echo "low_min_v = $&low_min_v"
+echo "low_over_v = $&low_over_v"
+echo "high_min_v = $&high_min_v"
+echo "high_over_v = $&high_over_v"
+echo "static_off_vqd_ua = $&static_off_vqd_ua"
+echo "static_off_vdd_ua = $&static_off_vdd_ua"
+echo "static_on_vqd_ua = $&static_on_vqd_ua"
+echo "static_on_vdd_ua = $&static_on_vdd_ua"
+.endc
+.end
