@@ -78,7 +78,17 @@ that measured (the 10 ns and 200 ns quench) are given, since the 1 ns quench fai
 | static current from vqd, quench on | 5.6 to 6.2 uA | 2.3 to 2.6 uA | 9.8 to 10.8 uA |
 | static current from vdd, quench off | at most 0.9 nA | 0.60 uA | 7 to 75 nA |
 
-Both rows fail, and the cell is not changed yet. The faults are listed below.
+Schematic, `signoff sim signoff/crossings.toml hlshift`, same figures at the crossings.
+
+| figure | ss_hot_low | ff_cold_high | ff_hot_low | ss_cold_bcs | ff_hot_wcs |
+|---|---|---|---|---|---|
+| on delay, cases that measured | 2.27 to 2.28 ns | 0.86 to 0.90 ns | 0.82 to 1.52 ns | 1.02 to 1.93 ns | 1.10 to 1.12 ns |
+| off delay | 0.53 to 0.55 ns | 0.21 to 0.23 ns | 0.33 to 0.34 ns | 0.58 to 0.60 ns | 0.20 to 0.24 ns |
+| mismatch | 3004 | 3 to 1004 | 2003 | 2003 | 3 to 1004 |
+| low_min_v | -0.161 V | -0.256 V | -0.176 V | -0.151 V | -0.221 V |
+| static current from vqd, quench on | 2.7 to 3.0 uA | 11.1 to 12.2 uA | 5.5 to 6.0 uA | 2.3 to 2.6 uA | 9.8 to 10.8 uA |
+
+Both rows fail at every corner and crossing, and the cell is not changed yet. The faults are listed below.
 
 ## Design failures
 
@@ -103,7 +113,8 @@ is the candidate fix.
 
 The off state has no level feed. With the latch forced to the on report while the quench is off (case f1), and
 after power-up in either supply order with the quench off (p1, p2), qoff stays low until the next edge pulse. At
-tt with vq = 1.5 V and at ff_hot with vq = 1.5 V, the main case also starts with qoff low at the operating point.
+tt, ff_hot and ff_hot_wcs with vq = 1.5 V, at ff_cold_high with vq = 1.5 and 3.3 V and at ss_hot_low, the main
+case also starts with qoff low at the operating point.
 
 The low-side nodes undershoot. The 6 um hv pMOS is switched at its gate, so the falling pulse couples through its
 gate-drain capacitance into the sensing node before any current flows, and the fast fall of one latch node pulls
@@ -119,5 +130,5 @@ that charge into the off diode, which flips the report back. The feed node must 
 switch closes, or the switch must sit where it has a full gate drive.
 
 The on feed draws 2.3 to 10.8 uA from vqd for as long as the quench is on. At ss_cold the translator also draws
-0.60 uA from vdd with the quench off at the start of the main case, where qoff settles at 1.06 V rather than vdd.
-The cause is not found yet.
+0.60 uA from vdd with the quench off at the start of the main case, where qoff settles at 1.06 V rather than vdd,
+and at ff_hot_low 1.4 to 4.5 uA at vq = 1.5 and 3.3 V. The cause is not found yet.
