@@ -79,7 +79,9 @@ save v(qgate_m) v(qoff_m) v(qoff_f1) v(qoff_f2) v(qoff_p1) v(qoff_p2) v(qoff_p3)
 + v(xreport_m.xdut.on_sense) v(xreport_m.xdut.off_sense) v(xreport_m.xdut.on_state) v(xreport_m.xdut.off_state)
 + v(xreport_m.xdut.quench_on) v(xreport_m.xdut.quench_off) v(xreport_m.xdut.delay1) v(xreport_m.xdut.delay2)
 + v(xreport_m.xdut.delay3) v(xreport_m.xdut.on_pulse) v(xreport_m.xdut.off_pulse) v(xreport_m.xdut.on_stack)
-+ v(xreport_m.xdut.off_stack)
++ v(xreport_m.xdut.off_stack) v(xreport_m.xdut.on_source) v(xreport_m.xdut.off_source)
++ v(xreport_m.xdut.on_kick) v(xreport_m.xdut.off_kick) v(xreport_m.xdut.on_pull) v(xreport_m.xdut.off_pull)
++ v(xreport_m.xdut.on_kick_stack) v(xreport_m.xdut.off_kick_stack) v(xreport_m.xdut.on_report)
 + i(v.xreport_m.vsense_qd) i(v.xreport_m.vsense_dd)
 tran 5p 300n
 
@@ -140,7 +142,7 @@ let mismatch = mismatch + (p3a gt half) + (p3b lt half) + (p3c gt half) + (p4a g
 * node extremes of the main case, low side against vss and vdd, high side against vql and vqd
 let low_min_v = vecmin(v(xreport_m.xdut.on_sense))
 let low_max_v = vecmax(v(xreport_m.xdut.on_sense))
-foreach node on_sense off_sense on_state off_state
+foreach node on_sense off_sense on_state off_state on_kick off_kick on_pull off_pull on_kick_stack off_kick_stack on_report
   let low_min_v = (low_min_v + vecmin(v(xreport_m.xdut.$node)) - abs(low_min_v - vecmin(v(xreport_m.xdut.$node)))) / 2
   let low_max_v = (low_max_v + vecmax(v(xreport_m.xdut.$node)) + abs(low_max_v - vecmax(v(xreport_m.xdut.$node)))) / 2
 end
@@ -149,7 +151,7 @@ let low_max_v = (low_max_v + vecmax(v(qoff_m)) + abs(low_max_v - vecmax(v(qoff_m
 let low_over_v = low_max_v - supply
 let high_min = vecmin(v(xreport_m.xdut.quench_on))
 let high_max = vecmax(v(xreport_m.xdut.quench_on))
-foreach node quench_on quench_off delay1 delay2 delay3 on_pulse off_pulse on_stack off_stack
+foreach node quench_on quench_off delay1 delay2 delay3 on_pulse off_pulse on_stack off_stack on_source off_source
   let high_min = (high_min + vecmin(v(xreport_m.xdut.$node)) - abs(high_min - vecmin(v(xreport_m.xdut.$node)))) / 2
   let high_max = (high_max + vecmax(v(xreport_m.xdut.$node)) + abs(high_max - vecmax(v(xreport_m.xdut.$node)))) / 2
 end

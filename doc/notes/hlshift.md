@@ -1,14 +1,27 @@
 # High-to-low translator
 
 The high-to-low translator (`hlshift`) reports the state of the quench gate to the low side as `qoff`, high when
-`in` (the quench gate) is at vqd and low when it is at vql. Edge pulses make both transitions fast, and a small level feed
-holds the state while the quench is on. On the high side, M1 and M2 form an inverter with a high trip point, so the quench is only
-reported off with `in` close to vqd. Three inverters loaded by the MIM capacitors C3 and C4 delay that state, and
-two NAND gates turn each edge into a low pulse on `on_pulse` or `off_pulse`, 250 ps long at ff_hot and 650 ps at
-ss_cold. Each pulse turns on an sg13_hv_pmos (M19, M20) that drives current from vqd into a diode-connected lv nMOS
-on the low side. The diode node cannot rise much above 1 V, and its mirror (gain 4) pulls one side of a low-side
-latch down. `qoff` is buffered from the latch. M25 and M26 empty the other diode node, so a late tail of one pulse
+`in` (the quench gate) is at vqd and low when it is at vql. Edge pulses make both transitions fast, and a level feed
+for each state holds the report and corrects it after any missed edge, wrong start or power-up.
+
+On the high side, M1 and M2 form an inverter with a high trip point, so the quench is only reported off with `in`
+close to vqd. Three inverters loaded by the MIM capacitors C3 and C4 delay that state, and two NAND gates turn each
+edge into a low pulse on `on_pulse` or `off_pulse`, 250 ps long at ff_hot and 650 ps at ss_cold. Each pulse drives
+the source of a 7 um sg13_hv_pmos (M21, M24) through an lv inverter between vqd and vql, with the hv gate held at
+vql. The hv drain feeds a diode-connected lv nMOS on the low side (`on_sense`, `off_sense`), whose mirror (M28,
+M30) pulls one node of a low-side latch down. M31 and M32 empty the other diode node, so a late tail of one pulse
 cannot hold the latch against the next.
+
+Two long hv pMOS (M25, M26) feed the diodes by level. M25 conducts into `on_sense` while the quench is on and M26
+into `off_sense` while it is off, so exactly one feed conducts at any time. Each feed alone, through its mirror,
+overpowers the latch, whose pull-ups are a 0.15 um / 2 um pMOS on the vdd side in series with a minimum switch.
+The latch therefore always converges to the gate state within a few nanoseconds, whatever state it started in.
+
+The weak pull-ups would make the rising latch node slow, so each side has a kick. While a pulse holds `on_sense`
+high and `qoff` is still high, the NAND of M39 to M42 turns on the 1 um pMOS M43, which pulls `on_state` up. The
+kick ends by itself once the report has changed, so the feed level on `on_sense` never leaves it on and the NAND
+draws no static current. The off side is the mirror image, gated by `on_report` (the inverse of `off_state`).
+`qoff` is the inverse of `on_state`.
 
 | port | direction | function |
 |---|---|---|
@@ -21,21 +34,26 @@ cannot hold the latch against the next.
 | device | size | reason |
 |---|---|---|
 | M1, M2 | 1 um, 0.3 um | high trip point, off is reported with the quench pMOS nearly off |
-| M19, M20 | sg13_hv_pmos 6 um / 0.4 um | about 40 uA at ss_cold with 1.08 V of gate drive |
-| M21, M23 | 0.5 um | diodes, keep the sensed node below vdd |
-| M22, M24 | 2 um | mirrors, beat the latch pMOS |
-| C3, C4 | 2 um square cap_cmim | set the pulse length |
-| M27, M29 | 0.15 um / 1 um | weak latch, so that the mirrors and the level feed overpower it |
-| M33 | sg13_hv_pmos 0.3 um / 0.4 um | level feed while the quench is on, 2.5 to 10 uA |
+| M5 to M10, C3, C4 | 0.3 um, 0.15 um, 2 um square cap_cmim | pulse length, minimum-length gates so that delay1 stays above vql |
+| M19, M22 | 1.5 um lv pMOS | switch the hv source fast; 2 um took `on_sense` to -0.104 V at ff_hot |
+| M20, M23 | 0.5 um lv nMOS | turn the hv pMOS off at the end of the pulse |
+| M21, M24 | sg13_hv_pmos 7 um / 0.4 um | pulse current into the diode, switched at the source so that no gate edge reaches the diode node |
+| M25, M26 | sg13_hv_pmos 0.3 um / 1.6 um | level feeds, 0.49 uA at ss_cold to 2.1 uA at ff_cold_high |
+| M27, M29 | 0.5 um | diodes, keep the sensed node below 1 V |
+| M28, M30 | 2 um | mirrors, the feed alone beats the latch pull-up |
+| M31, M32 | 0.5 um | empty the other diode node and hold it at vss while the hv pMOS turns on |
+| M33, M36 | 0.15 um / 2 um, gate at vss | weak pull-up, on the vdd side so that its channel charge does not reach the latch node |
+| M34, M37 | 0.15 um | latch switches |
+| M35, M38 | 0.3 um | latch pull-downs |
+| M39 to M42, M44 to M47 | 0.5 um, 0.3 um, 0.3 um, 0.5 um | kick NANDs |
+| M43, M48 | 1 um | kicks, more overshoots the latch node above vdd when they turn off |
+| M49, M50 | 0.6 um, 0.3 um | qoff buffer |
+| M51, M52 | 0.3 um, 0.15 um | `on_report` for the off kick |
 
-The sensed nodes reached at most 1.08 V at ff_hot with vq = 3.3 V, below vdd. When a pulse ends, the gate charge of
-M19 or M20 takes the sensed node about 0.19 V below ground at ff_hot, which does not forward-bias the diode
-junction. The translator is measured on its own in `benches/hlshift.spice`, and behind lvlshift and the quench
-driver in `benches/lvlshift.spice` (qoff_delay_ns).
-
-The latch is also fed by level while the quench is on. M33 conducts from vqd into the on diode whenever the
-quench gate is low, so the latch reports the quench on at the operating point, at power-up with gate high, and
-after any missed edge. The feed draws nothing while the quench is off, which is most of the time.
+The feed current is set by the hv pMOS alone, with the gate driven by vdd. It is nearly independent of vq, and it
+ranges over a factor of 4.3 between ss_cold and ff_cold_high, the spread of the hv pMOS at 1.08 to 1.32 V of gate
+drive. The translator is measured on its own in `benches/hlshift.spice`, and behind lvlshift and the quench driver
+in `benches/lvlshift.spice` (qoff_delay_ns).
 
 ## Testbench
 
@@ -64,71 +82,73 @@ judged at vq = 1.5, 2.5 and 3.3 V in `signoff/bhiqa.toml` and `signoff/crossings
 
 ## Results
 
-Schematic, `signoff sim signoff/bhiqa.toml hlshift`, worst of vq = 1.5, 2.5 and 3.3 V. The delays of the cases
-that measured (the 10 ns and 200 ns quench) are given, since the 1 ns quench fails at tt and ss_cold.
+Schematic, `signoff sim signoff/bhiqa.toml hlshift --corner tt,ss_cold,ff_hot --at vq=1.5,2.5,3.3`. Each cell
+gives the range over the three values of vq.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| on delay, 10 ns and 200 ns quench | 1.31 to 1.36 ns | 1.03 to 1.93 ns | 1.10 to 1.12 ns |
-| off delay | 0.33 to 0.34 ns | 0.59 to 0.61 ns | 0.20 to 0.24 ns |
-| mismatch | 2003 to 3004 | 2003 | 3 to 1004 |
-| low_min_v | -0.225 V | -0.149 V | -0.231 V |
-| low_over_v | 0.112 V | 0.107 V | 0.094 V |
-| high_min_v | -0.046 V | -0.065 V | -0.038 V |
-| static current from vqd, quench on | 5.6 to 6.2 uA | 2.3 to 2.6 uA | 9.8 to 10.8 uA |
-| static current from vdd, quench off | at most 0.9 nA | 0.60 uA | 7 to 75 nA |
+| on delay | 0.47 to 0.49 ns | 0.86 to 0.90 ns | 0.32 to 0.34 ns |
+| off delay | 0.42 to 0.43 ns | 0.74 to 0.76 ns | 0.28 to 0.29 ns |
+| mismatch | 0 | 0 | 0 |
+| low_min_v | -0.069 to -0.073 V | -0.068 to -0.071 V | -0.095 to -0.096 V |
+| low_over_v | 0.090 to 0.092 V | 0.087 to 0.097 V | 0.074 to 0.076 V |
+| high_min_v | -0.068 to -0.070 V | -0.091 V | -0.057 to -0.058 V |
+| high_over_v | 0.078 V | 0.101 V | 0.084 V |
+| current from vqd, quench off or on | 1.06 to 1.07 uA | 0.49 to 0.50 uA | 1.73 to 1.74 uA |
+| current from vdd, quench off or on | below 0.4 nA | below 0.2 nA | below 15 nA |
 
-Schematic, `signoff sim signoff/crossings.toml hlshift`, same figures at the crossings.
+Schematic, `signoff sim signoff/crossings.toml hlshift`, same figures at the crossings, range over vq = 1.5, 2.5
+and 3.3 V.
 
 | figure | ss_hot_low | ff_cold_high | ff_hot_low | ss_cold_bcs | ff_hot_wcs |
 |---|---|---|---|---|---|
-| on delay, cases that measured | 2.27 to 2.28 ns | 0.86 to 0.90 ns | 0.82 to 1.52 ns | 1.02 to 1.93 ns | 1.10 to 1.12 ns |
-| off delay | 0.53 to 0.55 ns | 0.21 to 0.23 ns | 0.33 to 0.34 ns | 0.58 to 0.60 ns | 0.20 to 0.24 ns |
-| mismatch | 3004 | 3 to 1004 | 2003 | 2003 | 3 to 1004 |
-| low_min_v | -0.161 V | -0.256 V | -0.176 V | -0.151 V | -0.221 V |
-| static current from vqd, quench on | 2.7 to 3.0 uA | 11.1 to 12.2 uA | 5.5 to 6.0 uA | 2.3 to 2.6 uA | 9.8 to 10.8 uA |
-
-Both rows fail at every corner and crossing, and the cell is not changed yet. The faults are listed below.
+| on delay | 0.77 to 0.80 ns | 0.30 to 0.32 ns | 0.46 to 0.48 ns | 0.85 to 0.90 ns | 0.33 to 0.34 ns |
+| off delay | 0.68 to 0.70 ns | 0.27 to 0.28 ns | 0.40 to 0.41 ns | 0.72 to 0.75 ns | 0.28 to 0.29 ns |
+| mismatch | 0 | 0 | 0 | 0 | 0 |
+| low_min_v | -0.067 to -0.071 V | -0.090 to -0.091 V | -0.067 V | -0.069 to -0.073 V | -0.092 to -0.093 V |
+| low_over_v | 0.096 to 0.098 V | 0.083 to 0.085 V | 0.072 to 0.075 V | 0.078 to 0.088 V | 0.076 to 0.078 V |
+| high_over_v | 0.080 V | 0.083 V | 0.063 V | 0.101 V | 0.083 V |
+| current from vqd | 0.53 uA | 2.08 to 2.10 uA | 0.88 to 0.89 uA | 0.49 to 0.50 uA | 1.73 to 1.74 uA |
 
 ## Design failures
 
 The first version sensed `in` with one hv pMOS into a cascode at vpass and a static lv sink. qoff rose about 1.8 ns
 after the quench gate had reached vqd at tt, because the sink had to drain the hv drain node down from vqd through
-the cascode. A stronger sink would draw current through every hold-off, and at ss_cold it would also overpower the
-hv pMOS, which gives only about 7 uA per um at 1.08 V of gate drive.
+the cascode. Pulses through cascodes at vpass then did not flip the latch at ss_cold, and the cascode source drifted
+90 mV above vdd once its current stopped. The hv pMOS now drives the diodes directly.
 
-Pulses through cascodes at vpass did not flip the low-side latch at ss_cold. At tt the flipped node rose 90 mV
-above vdd, because the cascode source drifts up to vpass minus a subthreshold gate voltage once its current stops.
-The hv pMOS now drives the diodes directly, so vpass is not needed.
+The delay inverters first had 0.5 um gates. Their channel charge kicked `delay1` 0.18 V below vql. Minimum-length
+inverters with MIM loads keep every high-side node within 0.1 V of vql.
 
-The delay inverters first had 0.5 um gates. Their channel charge, drawn from the output as the pMOS turned on,
-kicked `delay1` 0.18 V below vql. Minimum-length inverters with MIM loads keep every high-side node within 0.1 V of
-vql.
+The edge-only latch reported the quench on 1.1 ns (ff_hot) to 1.9 ns (ss_cold) late, because `on_state` followed
+through the weak latch pMOS alone, so a 1 ns quench was missed at tt and ss_cold. The kicks fixed it. A kick driven
+by a plain inverter on the diode node stayed partly on at the feed level (about 0.5 V on the diode at ss_cold), drew
+1 to 2 uA from vdd and held the old report against the next edge, which made the off report of the 1 ns quench 0.82
+ns at ss_cold. Gating the kick with the report (the NANDs) removed both.
 
-The on report is slow. The on mirror pulls `off_state` down at once, but `on_state`, and with it qoff, only
-follows through the weak 0.15 um / 1 um latch pMOS, about 1.1 ns at ff_hot and up to 1.9 ns at ss_cold. A 1 ns
-quench therefore ends before qoff falls at tt and ss_cold, and the bench counts the missing edges. A pull-up on
-the opposite latch node, switched by an inverter on each sensing diode, removes the wait for the weak pMOS and
-is the candidate fix.
+Without an off-state feed, a latch forced to the on report (f1) or powered up with the quench off (p1, p2) stayed
+wrong until the next edge. A switched off feed with no static current (an hv pMOS in series with an hv nMOS that
+conducted only while the report was on) did not converge, because the hv nMOS had less gate drive than its
+threshold at ss_cold and its middle node dumped charge into the diode when it closed. The static feeds M25 and M26
+replace it.
 
-The off state has no level feed. With the latch forced to the on report while the quench is off (case f1), and
-after power-up in either supply order with the quench off (p1, p2), qoff stays low until the next edge pulse. At
-tt, ff_hot and ff_hot_wcs with vq = 1.5 V, at ff_cold_high with vq = 1.5 and 3.3 V and at ss_hot_low, the main
-case also starts with qoff low at the operating point.
+Feeding the level into separate diodes, each with its own mirror, kept the kick NAND free of the feed level, but the
+weakly biased diode nodes followed the latch swing through the gate-drain capacitance of their 2 um mirrors, down to
+-0.48 V at ff_hot. The feeds now share the pulse diodes, which the pulse holds at a low impedance while the latch
+switches.
 
-The low-side nodes undershoot. The 6 um hv pMOS is switched at its gate, so the falling pulse couples through its
-gate-drain capacitance into the sensing node before any current flows, and the fast fall of one latch node pulls
-the other below ground through the channel charge of the long latch pMOS. low_min_v is -0.23 V at ff_hot and the
-latch nodes also rise about 0.11 V above vdd. Switching the hv pMOS at its source, with its gate held at vql and
-the source driven by an lv inverter between vqd and vql, takes the gate edge off the sensing node.
+The latch nodes fell to -0.15 V when the latch pMOS were single 0.15 um / 1 um or 2 um devices. The channel of the
+long pMOS forms as the opposite node falls, and half of its charge is drawn from the node it pulls up. With the
+long device on the vdd side, held on by its gate at vss, and a minimum switch at the latch node, the dip is about
+0.06 V.
 
-A switched off feed (an hv pMOS driven by quench_on, in series with an hv nMOS that conducts only while the
-report is on) did not converge. The hv nMOS has only vdd minus the diode voltage as gate drive, under its
-threshold at ss_cold, so the feed stalls with both latch nodes near mid-supply. At tt and ff_hot the node between
-the two devices is left at vqd while the quench is off, and when the report turns on the switch closes and dumps
-that charge into the off diode, which flips the report back. The feed node must be emptied to vss before the
-switch closes, or the switch must sit where it has a full gate drive.
+The hv pMOS switched at its gate coupled the falling pulse into the sense node (-0.23 V at ff_hot). Switched at its
+source, its channel charge still takes the sense node down as it turns on, -0.104 V at ff_hot with a 2 um source
+switch and 0.3 um empty devices. A 1.5 um source switch and 0.5 um empty devices, which hold the node near vss from
+the feed level on the other diode, bring it to -0.096 V.
 
-The on feed draws 2.3 to 10.8 uA from vqd for as long as the quench is on. At ss_cold the translator also draws
-0.60 uA from vdd with the quench off at the start of the main case, where qoff settles at 1.06 V rather than vdd,
-and at ff_hot_low 1.4 to 4.5 uA at vq = 1.5 and 3.3 V. The cause is not found yet.
+## Open points
+
+The on report at ss_cold is 0.86 to 0.90 ns, above the 0.8 ns aim. High_over_v at ss_cold is 0.101 V, on
+`on_pulse`, where the rising quench_on couples through the NAND before it pulls the node down. low_min_v at ff_hot
+(-0.096 V) and low_over_v at ss_cold (0.097 V) keep little margin.
