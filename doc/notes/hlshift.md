@@ -110,6 +110,9 @@ and 3.3 V.
 | high_over_v | 0.080 V | 0.083 V | 0.063 V | 0.101 V | 0.083 V |
 | current from vqd | 0.53 uA | 2.08 to 2.10 uA | 0.88 to 0.89 uA | 0.49 to 0.50 uA | 1.73 to 1.74 uA |
 
+In the whole channel, `signoff sim signoff/bhiqa.toml gate --corner ff_hot` (schematic) gives gate_to_armed_ns =
+3.37 ns and gated_counts = 0, and count_width = 1.56 ns.
+
 ## Design failures
 
 The first version sensed `in` with one hv pMOS into a cascode at vpass and a static lv sink. qoff rose about 1.8 ns
