@@ -3,20 +3,24 @@ sense_train: the sense cell cycled as in the channel at 10 Mcounts/s, and its st
 .include spad.spice
 .param ctrls_v = 0.6
 
-vvdd vdd 0 {vdd}
-vvqd vqd 0 {vq}
-vcathode cathode 0 {cathode_v}
-vctrls ctrls_source 0 {ctrls_v}
+* supplies ramp from 0 V over 2 ns, the diode bias over 100 ns (see the sense testbench)
+vvdd vdd 0 pwl(0 0 2n {vdd})
+vvqd vqd 0 pwl(0 0 2n {vq})
+vcathode cathode 0 pwl(0 0 100n {cathode_v})
+vctrls ctrls_source 0 pwl(0 0 2n {ctrls_v})
 rctrls ctrls_source ctrls 1k
 
-* armed until the first photon at 450 ns, then in every 100 ns cycle: photon, pass off and clamp on
-* 1 ns later, anode lifted to vq for 5 ns, pass on with the anode pulled to ground for 2.5 ns, clamp
-* released at 10 ns
+* held as under a high Gate (pass off, clamp on, anode at ground) until 300 ns, then armed until the first
+* photon at 450 ns. In every 100 ns cycle after it: photon, pass off and clamp on 1 ns later, anode lifted
+* to vq for 5 ns, pass on with the anode pulled to ground for 2.5 ns, clamp released at 10 ns.
 vphoton photon 0 pulse(0 1 450n 20p 20p 180p 100n)
-vpass_n pass_n 0 pulse(0 {vdd} 451n 0.1n 0.1n 5.9n 100n)
-vhold_n hold_n 0 pulse({vdd} 0 451n 0.1n 0.1n 8.9n 100n)
+vpass_n pass_n held_pass 0 pulse(0 {vdd} 451n 0.1n 0.1n 5.9n 100n)
+vheld_pass held_pass 0 pwl(0 0 2n {vdd} 300n {vdd} 300.1n 0)
+vhold_n hold_n held_hold 0 pulse({vdd} 0 451n 0.1n 0.1n 8.9n 100n)
+vheld_hold held_hold 0 pwl(0 0 2n {-vdd} 300n {-vdd} 300.1n 0)
 vlift lift_gate 0 pulse({vq} 0 451.5n 0.2n 0.2n 4.8n 100n)
-vreset reset_gate 0 pulse(0 {vdd} 457n 0.1n 0.1n 2.4n 100n)
+vreset reset_gate held_reset pulse(0 {vdd} 457n 0.1n 0.1n 2.4n 100n)
+vheld_reset held_reset 0 pwl(0 0 2n {vdd} 300n {vdd} 300.1n 0)
 xpassdrive pass pass_n vdd 0 sg13g2_inv_1
 xholddrive hold hold_n vdd 0 sg13g2_inv_1
 
@@ -29,36 +33,37 @@ vdut vdd vdd_dut 0
 xdut anode pass hold ctrls det vpass vqd vdd_dut 0 sense
 xdetload set1 det hold vdd 0 sg13g2_nor2_1
 
-* start-up copies, vdd first (a) and vq first (b), ramps as in the start-up testbench
-vvdd_a vdd_a 0 pwl(0 0 20n 0 120n {vdd})
-vvq_a vq_a 0 pwl(0 0 120n 0 220n {vq})
+* start-up copies, pass on and anode at ground: vdd first (a) and vq first (b), the second supply 100 ns
+* after the first
+vvdd_a vdd_a 0 pwl(0 0 2n {vdd})
+vvq_a vq_a 0 pwl(0 0 100n 0 102n {vq})
 xpassdrive_a pass_a 0 vdd_a 0 sg13g2_inv_1
 xup_a 0 pass_a 0 ctrls det_a vpass_a vq_a vdd_a 0 sense
-vvdd_b vdd_b 0 pwl(0 0 120n 0 220n {vdd})
-vvq_b vq_b 0 pwl(0 0 20n 0 120n {vq})
+vvdd_b vdd_b 0 pwl(0 0 100n 0 102n {vdd})
+vvq_b vq_b 0 pwl(0 0 2n {vq})
 xpassdrive_b pass_b 0 vdd_b 0 sg13g2_inv_1
 xup_b 0 pass_b 0 ctrls det_b vpass_b vq_b vdd_b 0 sense
 
-* second copy, anode forced, for the trip point, its vpass held by the bench
-vforce forced 0 0
-vtrip_vpass trip_vpass 0 {vdd + 0.8}
+* second copy for the trip point, its anode forced up and back down over 260 ns and its vpass held by the
+* bench. The trip point is the mean of the sense node at the fall and at the rise of det, which cancels the
+* delay of det.
+vforce forced 0 pwl(0 0 20n 0 150n 1.2 280n 0)
+vtrip_vpass trip_vpass 0 pwl(0 0 2n {vdd + 0.8})
 vtrip_pass_n trip_pass_n 0 0
-vtrip_hold_n trip_hold_n 0 {vdd}
+vtrip_hold_n trip_hold_n 0 pwl(0 0 2n {vdd})
 xtrippassdrive trip_pass trip_pass_n vdd 0 sg13g2_inv_1
 xtripholddrive trip_hold trip_hold_n vdd 0 sg13g2_inv_1
 xtrip forced trip_pass trip_hold ctrls trip_det trip_vpass vqd vdd 0 sense
 xtripload trip_set1 trip_det trip_hold vdd 0 sg13g2_nor2_1
 
 .control
-save v(vdd) v(trip_det) v(xtrip.sense)
-dc vforce 0 1.5 1m
-let half = v(vdd)[0] / 2
-meas dc trip_point find v(xtrip.sense) when v(trip_det)=$&half fall=1
-set trip = "$&trip_point"
-
-save v(vdd) v(photon) v(det) v(xdut.sense) v(vpass) v(vpass_a) v(vpass_b) i(vdut)
+save v(vdd) v(photon) v(det) v(xdut.sense) v(vpass) v(vpass_a) v(vpass_b) i(vdut) v(anode) v(trip_det) v(xtrip.sense)
 tran 10p 1400n 0 20p
-let half = v(vdd)[0] / 2
+meas tran vdd_level find v(vdd) at=400n
+let half = vdd_level / 2
+meas tran trip_up find v(xtrip.sense) when v(trip_det)=$&half fall=1
+meas tran trip_down find v(xtrip.sense) when v(trip_det)=$&half rise=1 td=150n
+let trip_v = (trip_up + trip_down) / 2
 
 * last detection
 meas tran onset_at when v(photon)=0.5 rise=10
@@ -70,25 +75,32 @@ meas tran train_vpass_max_v max v(vpass) from=450n to=1400n
 meas tran idle_vpass_v avg v(vpass) from=350n to=450n
 meas tran idle_ripple_v pp v(vpass) from=350n to=450n
 meas tran supply_a avg i(vdut) from=350n to=450n
-let train_margin_v = last_peak - $trip
+meas tran anode_top_v max v(anode) from=0 to=300n
+let train_margin_v = last_peak - trip_v
 let train_detect_ns = (det_at - onset_at) * 1e9
-let idle_supply_uw = supply_a * v(vdd)[0] * 1e6
+let idle_supply_uw = supply_a * vdd_level * 1e6
 
-* start-up: time after vdd has settled until vpass stays within 5% of its level at 1.3 us
+* start-up: from the start of the vdd ramp until vpass stays within 5% of its level at the end. The
+* cell under test starts with both supplies at once and is held until 300 ns.
+meas tran settled avg v(vpass) from=350n to=450n
 meas tran settled_a avg v(vpass_a) from=1300n to=1400n
 meas tran settled_b avg v(vpass_b) from=1300n to=1400n
+let low = 0.95 * settled
 let low_a = 0.95 * settled_a
 let low_b = 0.95 * settled_b
+meas tran reach when v(vpass)=$&low rise=last to=300n
 meas tran reach_a when v(vpass_a)=$&low_a rise=last
 meas tran reach_b when v(vpass_b)=$&low_b rise=last
+meas tran top max v(vpass) from=0 to=300n
 meas tran top_a max v(vpass_a)
 meas tran top_b max v(vpass_b)
-let startup_vdd_first_ns = (reach_a - 120n) * 1e9
-let startup_vq_first_ns = (reach_b - 220n) * 1e9
-let startup_overshoot_mv = max(top_a - settled_a, top_b - settled_b) * 1e3
+let startup_ns = reach * 1e9
+let startup_vdd_first_ns = reach_a * 1e9
+let startup_vq_first_ns = (reach_b - 100n) * 1e9
+let startup_overshoot_mv = max(max(top - settled, top_a - settled_a), top_b - settled_b) * 1e3
 
 print train_margin_v train_detect_ns train_vpass_v train_vpass_min_v train_vpass_max_v idle_vpass_v idle_ripple_v
-print idle_supply_uw startup_vdd_first_ns startup_vq_first_ns startup_overshoot_mv
-echo "trip_v = $trip"
+print idle_supply_uw startup_ns startup_vdd_first_ns startup_vq_first_ns startup_overshoot_mv anode_top_v
+print trip_v
 .endc
 .end

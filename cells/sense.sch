@@ -26,10 +26,10 @@ C {lab_pin.sym} -20 -450 0 0 {name=l6 lab=vpass}
 C {lab_pin.sym} 20 -420 0 1 {name=l7 lab=vdd}
 C {lab_pin.sym} 20 -450 0 1 {name=l8 lab=vss}
 T {replica, far lower current density than M1} 110 -455 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 600 -450 0 0 {name=C1 model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 -450 0 0 {name=C1 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {lab_pin.sym} 600 -480 0 1 {name=l11 lab=vpass}
 C {lab_pin.sym} 600 -420 0 1 {name=l12 lab=vss}
-T {about 1 pF reservoir} 690 -455 0 0 0.2 0.2 {}
+T {about 0.6 pF reservoir} 690 -455 0 0 0.2 0.2 {}
 T {start-up charger from vqd, off once vpass nears its level} 1140 -720 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 -600 0 0 {name=M3 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -630 0 1 {name=l13 lab=vqd}
@@ -48,6 +48,12 @@ C {lab_pin.sym} 1780 -600 0 0 {name=l22 lab=vpass}
 C {lab_pin.sym} 1820 -570 0 1 {name=l23 lab=start}
 C {lab_pin.sym} 1820 -600 0 1 {name=l24 lab=vqd}
 T {weak, strong only while vpass is low} 1910 -605 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 -450 0 0 {name=M6 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 -480 0 1 {name=l317 lab=start}
+C {lab_pin.sym} 1780 -450 0 0 {name=l318 lab=vdd}
+C {lab_pin.sym} 1820 -420 0 1 {name=l319 lab=vqd}
+C {lab_pin.sym} 1820 -450 0 1 {name=l320 lab=vss}
+T {holds start at vqd while vqd is below vdd} 1910 -455 0 0 0.2 0.2 {}
 T {pass gate driver} -40 -220 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -130 0 0 {name=M8 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -160 0 1 {name=l33 lab=vdd}
@@ -194,17 +200,21 @@ T {feeds the pump, twice M29} 1010 1145 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1350 1150 0 0 {name=C5 model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
 C {lab_pin.sym} 1350 1120 0 1 {name=l223 lab=vpre}
 C {lab_pin.sym} 1350 1180 0 1 {name=l224 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1650 1150 0 0 {name=C8 model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
+C {lab_pin.sym} 1650 1120 0 1 {name=l321 lab=level}
+C {lab_pin.sym} 1650 1180 0 1 {name=l322 lab=vss}
+T {holds level low at power-up} 1740 1145 0 0 0.2 0.2 {}
 T {doubler} -40 1330 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 1450 0 0 {name=M31 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1420 0 1 {name=l225 lab=topa}
 C {lab_pin.sym} -20 1450 0 0 {name=l226 lab=topb}
 C {lab_pin.sym} 20 1480 0 1 {name=l227 lab=vpre}
-C {lab_pin.sym} 20 1450 0 1 {name=l228 lab=vss}
+C {lab_pin.sym} 20 1450 0 1 {name=l228 lab=vpre}
 C {sg13g2_pr/sg13_hv_nmos.sym} 450 1450 0 0 {name=M32 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 470 1420 0 1 {name=l229 lab=topb}
 C {lab_pin.sym} 430 1450 0 0 {name=l230 lab=topa}
 C {lab_pin.sym} 470 1480 0 1 {name=l231 lab=vpre}
-C {lab_pin.sym} 470 1450 0 1 {name=l232 lab=vss}
+C {lab_pin.sym} 470 1450 0 1 {name=l232 lab=vpre}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 1450 0 0 {name=M33 l=0.4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 1420 0 1 {name=l233 lab=vpass}
 C {lab_pin.sym} 880 1450 0 0 {name=l234 lab=topb}
@@ -219,6 +229,11 @@ C {sg13g2_pr/cap_cmim.sym} 1800 1450 0 0 {name=C6 model=cap_cmim w=20u l=20u m=1
 C {lab_pin.sym} 1800 1420 0 1 {name=l241 lab=topa}
 C {lab_pin.sym} 1800 1480 0 1 {name=l242 lab=clka}
 T {about 0.6 pF} 1890 1445 0 0 0.2 0.2 {}
+C {sg13g2_pr/isolbox.sym} 2400 1450 0 0 {name=D1 model=isolbox w=6u l=6u spiceprefix=X}
+C {lab_pin.sym} 2400 1390 0 1 {name=l323 lab=vpre}
+C {lab_pin.sym} 2400 1450 0 1 {name=l324 lab=vdd}
+C {lab_pin.sym} 2400 1510 0 1 {name=l325 lab=vss}
+T {isolated p-well, M31 and M32 bodies at vpre} 2460 1430 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2100 1450 0 0 {name=C7 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {lab_pin.sym} 2100 1420 0 1 {name=l243 lab=topb}
 C {lab_pin.sym} 2100 1480 0 1 {name=l244 lab=clkb}

@@ -3,7 +3,7 @@
 The sense cell connects the SPAD anode to a thin-oxide sense node through the thick-oxide pass switch M1
 (sg13_hv_nmos, 4u/0.45u). The gate of M1 is driven to vpass, which is vdd plus the V_GS of the diode-connected
 replica M2 (sg13_hv_nmos, 2u/0.45u) at about 1 uA. vpass is fed from vdd by a regulated charge pump and held by the
-reservoir C1 (cap_cmim, 26u by 26u, about 1 pF), so it no longer depends on vq. M1 carries the current of the sense
+reservoir C1 (cap_cmim, 20u by 20u, about 0.6 pF), so it does not depend on vq. M1 carries the current of the sense
 resistor and the floor at a far higher density than M2 carries its bias, so the sense node stops below vdd even
 with the anode at vq. The sense resistor M18 (0.3u/1u, gate ctrls), the floor M19 (0.15u/1.5u, gate vdd) and the
 ratioed inverter M20 (4u/0.5u) with its weak load M21 (0.15u/1u) are sg13_lv devices. While hold is high, M22 holds
@@ -28,8 +28,10 @@ between vpass and vss. The last stage, M16, holds pgate to vpass while the anode
 A five-stage ring oscillator of long-channel inverters (M35 to M44, about 60 MHz at every corner) drives two
 complementary clocks (M45 to M52) onto the bottom plates of the flying capacitors C6 and C7. The top plates form a
 cross-coupled doubler: M31 and M32 precharge them to vpre, and M33 and M34 pass the high one to vpass, so vpass can
-rise to vpre + vdd. The pump runs all the time. It is regulated through its precharge supply rather than its clock,
-because every charge packet then stays small and the ripple on vpass stays at a few millivolts.
+rise to vpre + vdd. M31 and M32 sit in an isolated p-well (D1) with their bodies at vpre, so their threshold carries
+no body effect. With their bodies at vss they charged a top plate only to a threshold below the opposite plate,
+which starved the pump while vpass was low (see Design failures). The pump runs all the time. It is regulated through its precharge supply
+rather than its clock, because every charge packet then stays small, and the ripple on vpass stays near 10 mV.
 
 The charge that the pump delivers to vpass in each cycle is the charge that the top plates take from vpre, so the
 current of M30 into vpre sets the pump current. M30 is controlled by a copy of the replica. M28 (half the width of
@@ -39,25 +41,35 @@ M2 at twice it. Above that level M30 turns off exponentially and below it M30 tu
 near the reference (0.5 to 1.9 uA from ss_cold to ff_hot) while the pump delivers from nothing to the pass gate
 charge at 40 Mcounts/s. The loop has a gain of a few only, so it needs no compensation.
 
+While vpass is well below its level, M28 is off, M27 pulls level to ground and M30 is fully on, so the pump runs at
+its full current without a separate bypass. At power-up the gate capacitance of M30 couples level up with vdd, and
+M27 alone took about 60 ns to discharge it. C8 from level to vss keeps level near a quarter of vdd during the ramp,
+so M30 conducts from the start. C8 is small enough that the loop does not overshoot by more than a few millivolts.
+
 The start-up charger M3 to M5 lifts vpass from vqd while vpass is below its level, so that the operating point of
-a testbench has vpass near its level for vq of 2.5 V and above. M3 is an nMOS follower, so it cannot carry current
-back from vpass into vqd when vq is below vpass.
+a testbench has vpass near its level for vq of 2.5 V and above. It also shortens the start-up whenever vq is up.
+M3 is an nMOS follower, but with vqd at 0 V and start pulled to vdd by M4 it would conduct from vpass back into
+vqd. M6 ties start to vqd whenever vqd is below vdd by a threshold, so M3 stays off until vq is up.
 
 | device | size | reason |
 |---|---|---|
+| C1 | cap_cmim 20u by 20u | about 0.6 pF, 100 mV droop per pass turn-on; 22u started 12 ns later at ss_hot_low |
 | R2 | rhigh 0.5u by 200u | reference, 1.3 uA at tt |
 | M26, M27 | lv nMOS 0.5u/2u, m = 2 and 1 | long mirror, halves the reference |
 | M28 | hv nMOS 1u/0.45u | copy of M2 at half its width, matched V_GS and body effect |
 | M29, M30 | lv pMOS 2u/1u, m = 1 and 2 | wide for weak inversion, which steepens the loop; the ratio sets the idle replica current |
+| C8 | cap_cmim 6u by 6u | about 55 fF, holds level low against the gate of M30 during the vdd ramp |
 | C5 | cap_cmim 7u by 7u | small, so little charge is left on vpre when the loop backs off |
-| M31, M32 | hv nMOS 2u/0.45u | precharge switches, settle within a half period at ss_cold |
-| M33, M34 | hv pMOS 4u/0.4u | output switches, gate drive about vdd |
-| C6, C7 | cap_cmim 20u by 20u | about 0.6 pF each, start-up within 300 ns at ss_cold |
+| M31, M32 | hv nMOS 2u/0.45u, bodies at vpre | precharge switches; 4u drew 1.1 uA more from vdd for 8% faster start-up |
+| D1 | isolbox 6u by 6u, n-well at vdd | isolated p-well of M31 and M32, so their bodies can follow vpre |
+| M33, M34 | hv pMOS 4u/0.4u | output switches, gate drive about vdd; 8u gave only 15% more pump current |
+| C6, C7 | cap_cmim 20u by 20u | about 0.6 pF each, 20 uA into vpass at 1.2 V at ss_cold |
 | M35 to M44 | lv 0.15u/2u | slow ring without load capacitors |
 | M45 to M48 | lv 0.15u n, 0.3u p | small buffers, limit the crossover current of the slow ring edges |
 | M49 to M52 | lv 0.5u n, 1u p | clock drivers for the flying capacitors |
 | M3 | hv nMOS 1u/0.45u | start-up follower from vqd |
 | M4, M5 | hv nMOS 1u/0.45u, hv pMOS 0.3u/4u | turn the charger off near the vpass level |
+| M6 | hv nMOS 2u/0.45u, gate vdd | holds start at vqd while vqd is low, wider than M4 so it wins |
 
 ## ControlS
 
@@ -67,32 +79,55 @@ about 63 uA at ff_hot, below the 100 uA latch current of the diode, so an avalan
 
 ## Results
 
-Sense testbench (`benches/sense.spice`), schematic, ctrls = 0.6 V. The photon comes 410 ns after the start, once the
-pump has lifted vpass from its operating point. The trip point is the sense node voltage at which det crosses vdd/2
-in a DC sweep of a second copy of the cell whose vpass is held at vdd + 0.8 V.
+Both sense testbenches start from a power-up, so neither needs an operating point: vdd, vqd and ctrls ramp from
+0 V over 2 ns, the diode bias over 100 ns, and the anode is held at ground while the pump starts. In
+`benches/sense.spice` the reset nMOS lets go of the anode at 200 ns, the photon comes at 250 ns and the anode is
+lifted to vq at 280 ns. The trip point is the sense node voltage at which det crosses vdd/2 in a second copy of the
+cell whose vpass is held at vdd + 0.8 V and whose anode is ramped from 0 to 1.2 V and back, taken as the mean of
+the two crossings. It is within 3 mV of the DC sweep used before.
 
-| corner | vq (V) | vpass (V) | sense_peak_v (V) | sense_headroom_v (V) | sense_margin_v (V) | detect_ns |
-|---|---|---|---|---|---|---|
-| tt | 1.5 | 2.039 | 1.054 | 0.146 | 0.761 | 0.539 |
-| tt | 2.5 | 2.040 | 1.081 | 0.119 | 0.788 | 0.294 |
-| tt | 3.3 | 2.040 | 1.101 | 0.099 | 0.807 | 0.227 |
-| ss_cold | 2.5 | 1.970 | 0.981 | 0.099 | 0.618 | 0.319 |
-| ss_cold | 3.3 | 1.971 | 1.000 | 0.080 | 0.637 | 0.243 |
-| ff_hot | 1.5 | 2.108 | 1.161 | 0.159 | 0.947 | 0.466 |
-| ff_hot | 2.5 | 2.107 | 1.193 | 0.127 | 0.980 | 0.271 |
-| ff_hot | 3.3 | 2.107 | 1.213 | 0.107 | 1.000 | 0.215 |
+Sense testbench, schematic, ctrls = 0.6 V (vpass ripple from 200 to 250 ns):
 
-At ss_cold with vq = 1.5 V the operating point of the testbench does not converge by gmin or source stepping (see
-Open items), so that case has no figure yet.
+| corner | vq (V) | vpass (V) | trip_v (V) | sense_peak_v (V) | sense_headroom_v (V) | sense_margin_v (V) | detect_ns | ripple (mV) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1.5 | 2.040 | 0.291 | 1.056 | 0.144 | 0.765 | 0.538 | 12.1 |
+| tt | 2.5 | 2.040 | 0.291 | 1.083 | 0.117 | 0.792 | 0.294 | 12.2 |
+| tt | 3.3 | 2.040 | 0.291 | 1.103 | 0.097 | 0.811 | 0.227 | 12.1 |
+| ss_cold | 1.5 | 1.972 | 0.361 | 0.958 | 0.122 | 0.597 | 0.618 | 10.6 |
+| ss_cold | 2.5 | 1.972 | 0.361 | 0.983 | 0.097 | 0.622 | 0.319 | 10.4 |
+| ss_cold | 3.3 | 1.972 | 0.361 | 1.001 | 0.079 | 0.641 | 0.243 | 9.9 |
+| ff_hot | 1.5 | 2.115 | 0.211 | 1.163 | 0.157 | 0.952 | 0.466 | 19.6 |
+| ff_hot | 2.5 | 2.115 | 0.211 | 1.195 | 0.125 | 0.984 | 0.271 | 19.6 |
+| ff_hot | 3.3 | 2.115 | 0.211 | 1.215 | 0.105 | 1.004 | 0.214 | 19.5 |
 
-Train testbench (`benches/sense_train.spice`), schematic, tt, vq = 1.5 V: train_margin_v is 0.423 V at the tenth
-photon, with vpass at 2.036 V (1.994 V lowest during the train, 2.039 V idle, 6 mV ripple). The cell draws
-12.2 uW from vdd while idle, nearly all of it in the pump, its oscillator and the reference. From the supply ramps
-of the start-up testbench, vpass is within 5% of its level 99 ns after vdd has settled with vdd first and 81 ns
-after with vq first, and overshoots by 1.5 mV.
+At the crossings (`signoff sim signoff/crossings.toml sense`), sense_margin_v is at least 0.607 V and
+sense_headroom_v at least 0.067 V, both at ss_cold_bcs.
 
-The channel testbench at tt gives the same figures as before (dead time 7.86 ns, quench edge 1.61 ns), and the
-power testbench gives 38.7 uW of logic power at 10 Mcounts/s (27.2 uW with the feed from vqd).
+Train testbench (`benches/sense_train.spice`), schematic. The cell under test is held as under a high Gate until
+300 ns, armed, and then counts ten photons at 10 Mcounts/s from 450 ns. Idle figures are taken from 350 to 450 ns.
+Start-up is the time from the start of the vdd ramp until vpass stays within 5% of its final level: for the cell
+under test with both supplies together, and for two copies (pass on, anode at ground) whose second supply ramps
+100 ns after the first. The overshoot is the worst of the three.
+
+| corner | vq (V) | train_margin_v (V) | idle vpass (V) | lowest vpass (V) | idle ripple (mV) | idle power (uW) | start-up, together (ns) | vdd first (ns) | vq first (ns) | overshoot (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.5 | 0.426 | 2.037 | 1.971 | 15.9 | 12.7 | 63 | 64 | 57 | 5.1 |
+| tt | 2.5 | 0.776 | 2.037 | 1.972 | 15.9 | 12.7 | 47 | 64 | 46 | 5.3 |
+| tt | 3.3 | 0.795 | 2.037 | 1.972 | 15.9 | 12.1 | 15 | 64 | 12 | 7.6 |
+| ss_cold | 1.5 | 0.369 | 1.967 | 1.905 | 15.2 | 7.6 | 100 | 109 | 93 | 6.8 |
+| ss_cold | 2.5 | 0.602 | 1.967 | 1.904 | 15.2 | 7.6 | 73 | 109 | 72 | 6.8 |
+| ss_cold | 3.3 | 0.621 | 1.969 | 1.919 | 10.5 | 6.9 | 16 | 109 | 13 | 5.8 |
+| ff_hot | 1.5 | 0.496 | 2.109 | 2.025 | 22.0 | 22.6 | 46 | 46 | 45 | 14.1 |
+| ff_hot | 2.5 | 0.961 | 2.109 | 2.031 | 22.0 | 22.6 | 37 | 46 | 36 | 16.9 |
+| ff_hot | 3.3 | 0.991 | 2.109 | 2.032 | 21.9 | 22.0 | 13 | 46 | 11 | 20.7 |
+
+The start-up copies of the train testbench, run alone in a scratch deck at the crossings of `signoff/crossings.toml`
+(every vq, both orders and both supplies together), reach their level within 123 ns, the slowest being
+ss_hot_low at vq = 1.5 V with vdd first. The largest overshoot there is 18 mV (ff_hot_low, vq = 3.3 V, vq first),
+below the sense headroom of 99 mV at that corner.
+
+The jitter testbench (`benches/jitter.spice`, tt), which still starts from its operating point, gives 0.30 ps rms
+(580 uV rms over 1.93 V/ns), against 0.27 ps before.
 
 ## Design failures
 
@@ -136,22 +171,46 @@ vpass at vdd plus the replica V_GS at every vq.
 and part was crossover current. Separate buffers for the two clocks and smaller drivers brought the drivers to
 3.8 uA.
 
+**Slow pump start.** After a 2 ns power-up at ss_cold with vq = 1.5 V, vpass was 0.73 V at 30 ns and 1.65 V at
+190 ns against 1.97 V settled. The gate capacitance of M30 had carried level up with vdd, and the 0.65 uA of M27
+took about 60 ns to pull it down, so M30 stayed off while the clocks pulled vpre to -0.28 V. After that the
+precharge switches, thick-oxide with their bodies at vss, charged each top plate only to about 1 V below the
+opposite one, and the pump delivered 12 uA into vpass at 1.2 V where 0.6 pF at 54 MHz allows about 55 uA. C8 now
+holds level low at power-up, M31 and M32 sit in an isolated p-well with their bodies at vpre (20 uA at 1.2 V), and
+C1 was reduced from 26u to 20u. vpass now settles within 109 ns at ss_cold (sense_train, vdd first).
+
+**Thin-oxide precharge switches overstressed.** Thin-oxide nMOS (1u/0.13u) in the isolated well gave 25 uA and
+start-up within 100 ns at ss_cold. At ff_hot with vq = 3.3 V, however, the charger lifted vpass to its level within
+12 ns while the loop was already pulling vpre down, and the gate-drain voltage of M31 reached 1.63 V
+(`tools/device_stress.py` on sense_train). In steady state it was 1.28 V at ff_hot, close to the 1.32 V rating.
+Thick-oxide switches were kept in the same well.
+
+**vpass drained into an unpowered vqd.** With vdd up and vqd still at 0 V, M4 pulled start to vdd, and M3 conducted
+from vpass into vqd. At ss_cold vpass stayed near 1.6 V until vq came up. M6 was added.
+
+**Anode lifted at power-up in the testbench.** With the diode bias ramped over 2 ns, the displacement current
+through the 0.5 pF diode lifted the anode to 5 to 7 V before the reset nMOS could hold it. The benches ramp the
+diode bias over 100 ns, and the anode then stays below 0.73 V (ss_cold).
+
 ## Open items
 
-At ss_cold with vq = 1.5 V the operating point of the sense testbench and of the channel does not converge by gmin
-or source stepping. ngspice falls back to a transient operating point, which fails for the channel and is very slow
-for the sense testbench. At that vq the follower M3 holds vpass only near 0.5 V at the operating point, and the
-pump cannot run in a DC solution. A DC-only lift of vpass to about 1.3 V did not help, and breaking the ring or
-removing any one of the new blocks did not either, so the cause is not found yet.
+The ripple on vpass doubled with the smaller reservoir and the stronger precharge: 12 mV at tt and 20 mV at ff_hot
+in the sense testbench, against about 6 mV and 12 mV with the previous pump in the same scratch deck. C1 at 22u by
+22u gives about 10 mV at tt but 135 ns start-up at ss_hot_low with vdd first.
 
-The pump, its oscillator and the reference draw about 12 uW at tt, above the 10 uW aimed for. A slower ring with
-larger flying capacitors saves about 1.5 uW.
+The pump, its oscillator and the reference draw 12.7 uW at tt in the train testbench (idle window 50 to 150 ns after
+the arm), above the 10 uW aimed for. In a scratch deck with the cell alone the new pump draws 0.3 uA more from vdd
+than the previous one at tt. A slower ring with larger flying capacitors saves about 1.5 uW.
 
-When a testbench starts from its operating point with vq = 3.3 V, vpass is already at its level but vpre is at vdd,
-and the first cycles of the pump lift vpass by up to 0.3 V for about 30 ns. This happens only in simulation, because
-at power-up the ring runs from the start.
+The jitter testbench still starts from its operating point, where the pump cannot run. At vq = 2.5 V the charger
+M3 holds vpass near its level there, and the first pump cycles lift it by up to 0.3 V for about 30 ns.
+
+`tools/device_stress.py` on sense_train at ff_hot and vq = 3.3 V reports 1.43 V gate-source on the pMOS of the ring
+oscillator (M35 to M44), above the 1.32 V rating. This was not examined yet. It also reports 1.56 V on the clock
+driver M52 of the trip point copy, whose vpass the bench forces up within 2 ns. A slower ramp of that source would
+avoid it.
 
 ## Limits
 
-The pass gate still takes about 60 fC from C1 each time it turns on, which lowers vpass by about 40 mV for a few
-nanoseconds at every count. The pump restores it within the cycle at 10 Mcounts/s.
+The pass gate takes about 60 fC from C1 each time it turns on, which lowers vpass by up to 85 mV at every count
+(lowest vpass in the train testbench against idle). The pump restores it within the cycle at 10 Mcounts/s.
