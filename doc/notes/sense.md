@@ -30,8 +30,9 @@ complementary clocks (M45 to M52) onto the bottom plates of the flying capacitor
 cross-coupled doubler: M31 and M32 precharge them to vpre, and M33 and M34 pass the high one to vpass, so vpass can
 rise to vpre + vdd. M31 and M32 sit in an isolated p-well (D1) with their bodies at vpre, so their threshold carries
 no body effect. With their bodies at vss they charged a top plate only to a threshold below the opposite plate,
-which starved the pump while vpass was low (see Design failures). The pump runs all the time. It is regulated through its precharge supply
-rather than its clock, because every charge packet then stays small, and the ripple on vpass stays near 10 mV.
+which starved the pump while vpass was low (see Design failures). The pump runs all the time. It is regulated
+through its precharge supply rather than its clock, because every charge packet then stays small, and the ripple on
+vpass stays within 10 to 20 mV.
 
 The charge that the pump delivers to vpass in each cycle is the charge that the top plates take from vpre, so the
 current of M30 into vpre sets the pump current. M30 is controlled by a copy of the replica. M28 (half the width of
@@ -44,7 +45,7 @@ charge at 40 Mcounts/s. The loop has a gain of a few only, so it needs no compen
 While vpass is well below its level, M28 is off, M27 pulls level to ground and M30 is fully on, so the pump runs at
 its full current without a separate bypass. At power-up the gate capacitance of M30 couples level up with vdd, and
 M27 alone took about 60 ns to discharge it. C8 from level to vss keeps level near a quarter of vdd during the ramp,
-so M30 conducts from the start. C8 is small enough that the loop does not overshoot by more than a few millivolts.
+so M30 conducts from the start. C8 is small enough that vpass overshoots its level by at most about 20 mV.
 
 The start-up charger M3 to M5 lifts vpass from vqd while vpass is below its level, so that the operating point of
 a testbench has vpass near its level for vq of 2.5 V and above. It also shortens the start-up whenever vq is up.
