@@ -2,10 +2,14 @@ Design review
 =============
 
 The design review of the channel architecture, held before any circuit existed, and a second reading of the
-architecture found the cases below (DR1 to DR10, then R1 to R3). The table keeps each finding with the fix taken
-and the run that covers it. Figures are from the schematic with estimated
-wire loads (``signoff sim signoff/bhiqa.toml BENCH --corner tt,ss_cold,ff_hot``), and no extracted layout exists
-yet. A finding whose run fails is marked open.
+architecture found the cases below (DR1 to DR10, then R1 to R3). Runs of the first channel beyond its three
+corners then found F1 to F8, and the change that fixes them (vpass from a pump on vdd, a level-driven L2 set and
+reset by handshake with hlshift, a direct detection path, a delayed Gate reset of L1, arming after the reset nMOS
+is reported off) was read by one reviewer who had only the specification, the plan and the change, which found
+R4 to R9. The table keeps each finding with the fix taken and the run that covers it. Figures are from the
+schematic with estimated wire loads (``signoff sim signoff/bhiqa.toml BENCH --corner tt,ss_cold,ff_hot``, and
+``signoff sim signoff/crossings.toml BENCH`` for the crossings), and no extracted layout exists yet. A finding
+whose run fails is marked open.
 
 .. list-table::
    :header-rows: 1
@@ -97,3 +101,111 @@ yet. A finding whose run fails is marked open.
      - medium
      - Every bench sets vql = vq - vdd from the corner.
      - Already handled: ``benches/harness.spice`` and every block bench with a high side.
+   * - F1
+     - No operating point at ss_cold with vq = 1.5 V or 3.3 V, so no channel run there. Separately, the bench
+       diode's cathode was fixed at 22 V, so at vq = 1.5 V the quench could not lift the anode past the excess bias.
+     - high
+     - Bisection found the sense cell's rhigh feed from vqd (its terminal-to-body voltage beyond the model's vmax);
+       it is gone with the pump of F3. The pump's ring oscillator has no stable DC point, and no ngspice option made
+       the operating point converge at every corner, so every run's operating point is a 400 ns power-up transient
+       with the supplies ramped over 100 ns (``optran`` in the configurations' ``[spice] init``). The bench diode's
+       excess bias is vq - 0.5 V.
+     - ``function`` at vq 1.5 and 3.3 V at tt, ss_cold and ff_hot, row function_vq (in CI): 0 count errors in
+       all six runs. Met.
+   * - F2
+     - At ss MOS, -20 C, bcs passives the RC edge pulse of lvlshift reached 0.87 V for 1.4 ns, L2 never flipped
+       and the channel never armed.
+     - high
+     - L2 is set and reset by level: each hv pull-down conducts while its input is high and feeds a pMOS mirror that
+       lifts the far latch node. The channel asserts set only while the quench and the reset nMOS are reported off
+       and reset only while the quench is reported on, so a pull-down acts until hlshift reports the flip and
+       retries as long as command and state differ. Configuration ``signoff/crossings.toml`` runs the block benches
+       and the gate bench at five crossings in CI.
+     - ``crossings.toml``: lvlshift, rdrv, rdelay, holdoff, hlshift and gate rows met at every crossing, among them
+       ss_cold_bcs (gate_to_armed 6.9 ns, no gated count). Met. The channel, gate and function runs at the
+       crossings are tabled in ``doc/crossings.md``.
+   * - F3
+     - At vq = 1.5 V the vpass feed from vqd could not exceed vq; counting at 10 Mcounts/s it sagged to 1.26 V
+       at ss_cold and a photon was lost.
+     - high
+     - vpass comes from a regulated charge pump on vdd (ring oscillator, cross-coupled doubler, the pump current
+       set through its precharge supply by a copy of the replica), independent of vq. Its current is in logic power.
+     - ``sense_train``: sense margin of the last detection of a 1 us train at 10 Mcounts/s, row
+       sense_train_margin at vq 1.5, 2.5, 3.3 V. SENSE_TRAIN
+   * - F4
+     - A photon 0.2 to 0.7 ns before Gate rose gave a runt count pulse (0.72 V of 1.08 V at ss_cold).
+     - medium
+     - Gate clears L1 only after five kit delay cells (1.5 to 2.4 ns); it blocks L1's set at once.
+     - ``gate`` bench with photons 0.2, 0.5, 1 and 2 ns before a Gate rise, row count_width (narrowest count pulse
+       above 90% of vdd at least 1 ns): 2.49, 1.89 and 1.56 ns at tt, ss_cold and ff_hot, 1.30 ns at ff, -20 C,
+       1.32 V. Met.
+   * - F5
+     - The clamp released while the slowly turned-off reset nMOS still conducted, so a photon at the armed instant
+       was counted 0.73 ns late at tt.
+     - medium
+     - The clamp waits for the reset driver's off report (its NOR of input and gate). The reset nMOS turns off in
+       0.2 to 0.4 ns and a 32 um antiphase dummy cancels its charge, so the reset kick stays at 9 to 11 mV.
+     - ``arm_photon`` bench, the photon fired by the clamp release, row arm_shift (at most 100 ps): 2.1, 6.0 and
+       2.4 ps (tt, ff_hot, ss_cold order as printed by the run). ``rate_poisson`` (seeded Poisson train, 40 Mcounts/s
+       against rested photons): 2.4 ps at tt (stretch). Met.
+   * - F6
+     - The gate and function benches printed 0 for a channel that never armed, and the function bench's photon
+       meant for the hold-off fell in the reset at ff, -20 C, 1.32 V.
+     - medium
+     - A window whose measures find nothing reads 1 s, gated_counts reads 1000 if either armed photon is not
+       counted, and every measure keeps a sentinel. The hold-off photon is 4 ns into a long-range hold-off (at least
+       9.8 ns at every corner and crossing).
+     - ``gate`` and ``function`` at every corner; the old channel at ss_cold_bcs gives no value instead of 0.
+       Met.
+   * - F7
+     - Onset to quench gate mid-swing was 1.83 ns at ss_cold, quench edge 2.52 ns at vq 2.5 V and 3.61 ns at
+       3.3 V, gate to armed 8.21 ns.
+     - medium
+     - The detection sets L2 directly (AOI gate after det), L2 is a level-driven mirror translator, qdrv is skewed
+       to the quench-on edge with an 80 um quench pMOS, and hlshift reports both edges through source-switched hv
+       pMOS with kicks.
+     - ``channel`` at ss_cold: quench_gate 0.87 ns (row quench_gate, at most 1.2 ns), quench edge 1.82 ns at vq
+       2.5 V and 1.75 ns at 3.3 V, dead time 13.4 ns. ``gate`` at ss_cold: gate to armed 6.94 ns. Met.
+   * - F8
+     - At ff_hot, vq = 3.3 V, 17 thin-oxide devices saw up to 1.54 V between terminals from switching undershoot
+       (hlshift on_state, L4 armedb).
+     - medium
+     - hlshift's latch is rebuilt (source-switched pulses, split long pull-ups), so its low-side nodes stay above
+       -0.1 V (row hlshift_floor). The own set-reset latch and the kit's delay cells still show internal nodes
+       0.15 to 0.2 V beyond the rails for tens of ps on fast edges.
+     - ``tools/device_stress.py`` on the function run at ff_hot, vq 3.3 V, tabled in ``doc/stress.md``. STRESS
+   * - R4
+     - An unregulated pump at ff_hot would push 18 to 40 uA into the replica and lift the sense node above vdd.
+     - high
+     - The pump current is set through its precharge supply by a copy of the replica against an rhigh reference.
+     - ``sense`` rows sense_headroom at vq 1.5, 2.5 and 3.3 V, every corner and crossing. SENSE_HEADROOM
+   * - R5
+     - hlshift reported "off" only by an edge pulse, so a stale "on" at power-up or after a missed pulse would hang
+       the handshake.
+     - high
+     - Level feeds for both states (0.3 um / 1.6 um hv pMOS, 0.5 to 2.1 uA from vqd, one always on).
+     - ``hlshift`` bench with the latch forced wrong and power-up in both orders, row hlshift_mismatch: 0 at
+       every corner, crossing and vq. Met.
+   * - R6
+     - Arming after the reset nMOS is off, with its slow turn-off, would add about 3 ns and take gate to armed
+       over 10 ns.
+     - high
+     - Fast turn-off with the antiphase dummy (F5), so the off report comes 0.2 to 0.4 ns after L3's reset.
+     - ``gate`` at ss_cold: 6.94 ns; at the crossings at most 8.2 ns (ss, 85 C, 1.08 V). A 1 ns window 0.5 ns after
+       a photon is in the gate bench. Met.
+   * - R7
+     - With L1's reset by Gate delayed, a photon 0 to 0.1 ns after Gate rose could still set L1, because only the
+       clamp, two gates behind Gate, blocked the set.
+     - medium
+     - Gate enters L1's set NOR directly.
+     - ``gate`` bench photon 0.1 ns after a Gate rise: no gated count at every corner and crossing. Met.
+   * - R8
+     - F8's armedb undershoot was not addressed by the change.
+     - medium
+     - Not fixed in the own latch (reordering its stacks moved the dip from -0.26 V to -0.21 V); listed.
+     - ``doc/stress.md``. Open, listed in ``signoff/pending``.
+   * - R9
+     - Gate rising during a reset cleared L3 and let L2 set while the reset nMOS still conducted.
+     - medium
+     - L2's set waits for the reset driver's off report instead of !Q3.
+     - ``gate`` window rising during a reset, vq_charge of the channel: 0.82 to 0.88. Met.
