@@ -60,3 +60,14 @@ The design review of this logic found two more races. A photon 0 to 0.1 ns after
 only the clamp blocked the set and it lags gate by two gates. Gate now enters set1 directly. Gate rising during a
 reset cleared L3 and let L2 set at once while the reset nMOS still conducted, so both thick-oxide switches were on
 together. L2's set now waits for reset_off instead of !Q3.
+
+The whole channel had no operating point at ss_cold with vq = 1.5 V or 3.3 V (singular matrix, every node NaN).
+Replacing single devices by ideal ones showed the cause: the sense cell's rhigh feed from vqd to vpass, whose
+terminal-to-body voltage is beyond the range of the kit's resistor model. The feed is gone with the vpass pump.
+The pump's ring oscillator has no stable DC point, and with it the operating point failed again at tt and ss_cold,
+whatever the gmin, source-stepping or iteration options. Every run therefore finds its operating point as a 400 ns
+transient from zero with the supplies ramped over 100 ns (`optran 0 0 0 500p 400n 100n` in the configurations'
+`[spice] init`), which is a power-up ending in the gated state, since every bench holds Gate high at its start. The
+outcome depends on the transient's step. With 0.1 ns or 1 ns steps one of 36 channel and sense decks still failed,
+each a different one, and with 0.5 ns steps all of them converged, so a new deck that fails there is a known risk of
+this setting.
