@@ -26,28 +26,31 @@ whose run fails is marked open.
      - high
      - Pass gate driven to vpass, vdd plus the V_GS of a diode-connected sg13_hv_nmos replica fed from vqd.
        Ratioed inverter with a long-channel input for a low trip point.
-     - ``sense`` bench, rows sense_margin and sense_headroom at vq 1.5, 2.5 and 3.3 V: margin 0.785, 0.626 and 0.962 V at vq 2.5 V (tt, ss_cold, ff_hot), worst 0.217 V at ss_cold and vq 1.5 V; headroom worst 45 mV at ss_cold and vq 3.3 V. Detection 0.29 to 0.32 ns. Met. The planted fault that drives the pass gate from vdd fails sense_margin.
+     - ``sense`` bench, rows sense_margin and sense_headroom at vq 1.5, 2.5 and 3.3 V: margin 0.792, 0.622 and
+       0.984 V at vq 2.5 V (tt, ss_cold, ff_hot), worst 0.597 V at ss_cold and vq 1.5 V; headroom worst 79 mV at
+       ss_cold and vq 3.3 V. vpass now comes from the pump on vdd (F3). Met. The planted fault that drives the pass
+       gate from vdd fails sense_margin.
    * - DR2
      - Gate window with no photon. L2 is never reset, the quench pMOS stays on while the reset nMOS turns on
        against it, and the channel never arms.
      - high
      - qcmd = gate + Q1·!Eq drives L2. L3 is set by qoff once L5 has seen the quench reported on, so every quench
        ends in exactly one reset.
-     - ``gate`` bench, empty window: gate to armed 3.61, 6.03 and 2.47 ns (tt, ss_cold, ff_hot), no count. vq_charge_ratio
-       of the channel bench 0.83, 0.87 and 0.82. Met..
+     - ``gate`` bench, every window: gate to armed at most 4.88, 6.94 and 3.37 ns (tt, ss_cold, ff_hot), no gated
+       count. vq_charge_ratio of the channel bench 0.85, 0.82 and 0.88. Met.
    * - DR3
      - Translator with hv pMOS series clamps gated at vql. The falling node stops 0.76 V above vql at ss_cold, so
        L2 never sets.
      - high
-     - No series clamps. Edge-pulsed hv nMOS pull-downs flip a full cross-coupled lv latch between vqd and vql,
-       whose clamps hold the low node at vql.
-     - ``lvlshift`` bench at every corner with vq 1.5, 2.5 and 3.3 V (in CI): low_error_v at most 15 uV, floor_margin_v
-       at least 35 mV. Met, hv nMOS drain undershoot 0 V (the pull-down drains are latch nodes).
+     - No series clamps. Level-driven hv nMOS pull-downs feed pMOS mirrors that lift one side of a full
+       cross-coupled lv latch between vqd and vql, whose nMOS hold the other side at vql (first edge-pulsed, see F2).
+     - ``lvlshift`` bench at every corner and crossing with vq 1.5, 2.5 and 3.3 V (in CI): low_error_v at most
+       2.4 mV, floor_margin_v at least 39 mV. Met.
    * - DR4
      - Reset nMOS sized as a 900 ohm switch saturates near 0.16 mA at ss_cold and needs about 10 ns.
      - high
      - 48 um / 0.45 um sg13_hv_nmos, sized for saturation current.
-     - ``rdrv`` bench, reset_discharge: 0.91, 1.65 and 0.65 ns (at most 2.5), from 3.3 V 1.98 ns at ss_cold. Met.
+     - ``rdrv`` bench, reset_discharge: 0.96, 1.74 and 0.68 ns (at most 2.5), 1.91 ns at ss, 85 C, 1.08 V. Met.
    * - DR5
      - Gate rising 10 ns into a 30 ns hold-off and falling later gives a second count.
      - high
@@ -59,35 +62,41 @@ whose run fails is marked open.
        about 1 mA in the diode.
      - high
      - Separate reset cell with a floor current.
-     - ``rdelay`` bench, reset_max: 9.61, 15.15 and 6.74 ns (at most 30), met. ``function``: a photon 2 ns into a long reset is
-       counted once, late, at every corner. The diode current after that count was not measured.
+     - ``rdelay`` bench, reset_max: 9.61, 15.15 and 6.74 ns (at most 30), met. ``function``: a photon in a long
+       reset, or just after it, is counted once at every corner. The diode current after that count was not
+       measured.
    * - DR7
      - Reset from the hold-off cell gives 9.7 ns at ss_cold, so dead time is 21.5 ns.
      - high
      - rdelay with about 0.1 pF. Hold-off pMOS sized for about 30 uA at ss_cold.
-     - ``rdelay`` reset_min: 1.36, 2.24 and 0.92 ns (at most 2.5). ``holdoff`` short_min: 3.62, 6.04 and 2.35 ns (at most 10). Dead time
-       7.86, 13.00 and 5.32 ns, gate to armed 4.70, 8.21 and 3.10 ns. Met.
+     - ``rdelay`` reset_min: 1.36, 2.24 and 0.92 ns (at most 2.5). ``holdoff`` short_min: 3.62, 6.05 and 2.34 ns
+       (at most 10). Dead time 8.17, 13.41 and 5.56 ns, gate to armed 4.88, 6.94 and 3.37 ns. Met.
    * - DR8
      - Two planted faults could not fail their rows.
      - medium
      - Project row vq_charge at every corner. The clamp fault is replaced by the pass gate driven from vdd.
-     - vq_charge_ratio 0.83, 0.87 and 0.82 (at most 1.5). Met. The pass-gate fault is planted and fails sense_margin. The overlap fault (L3 set without waiting for qoff) raised the ratio only to 0.94 at tt, so it is not planted and is listed in ``signoff/pending`` with the hold-off and layout faults.
+     - vq_charge_ratio 0.85, 0.82 and 0.88 (at most 1.5). Met. The pass-gate fault fails sense_margin. The overlap
+       fault (L3 set without waiting for qoff) raised the ratio only to 0.94 at tt, so it was replaced by a slip in
+       the latch logic (count gated by Gate, L1 held by Q3 alone), which gated_counts catches, and the hold-off
+       charger drawn twice as long is planted and fails holdoff_30_setting.
    * - DR9
      - Reset nMOS turn-off kicks the anode 45 to 75 mV below ground.
      - medium
-     - The last driver stage has a weak nMOS, so the gate falls in about 2 ns, and a clamp holds it off.
-     - ``channel`` bench, reset_kick: 22.3, 20.9 and 25.6. Met mV (at most 30).
+     - First a weak last-stage nMOS that turned the reset nMOS off over about 2 ns. Now a fast turn-off with a
+       32 um dummy in antiphase that takes back the charge (F5).
+     - ``channel`` bench, reset_kick: 9.5, 9.0 and 11.4 mV (at most 30). Met.
    * - DR10
      - Onset to quench gate mid-swing must fit in about 1.2 ns at ss_cold, or the 3 ns quench edge is lost.
      - medium
-     - 60 um quench pMOS, so that the pMOS needs about 0.6 ns from gate mid-swing to 90% of the swing.
-     - ``channel`` quench_gate_ns 1.18, 1.83 and 0.89 ns. Open at ss_cold: the translator gives 0.80 ns from set to the quench gate against about 0.5 ns. The quench edge itself is met at 2.52 ns, and the budget miss is listed in ``signoff/pending``.
+     - Direct detection path to L2, level-driven translator, skewed driver and an 80 um quench pMOS (F7).
+     - ``channel`` quench_gate_ns 0.67, 0.87 and 0.57 ns, project row quench_gate (at most 1.2 ns). Met.
    * - R1
      - At vq = vqd = 1.5 V the vpass bias fed from vqd cannot reach vdd plus one hv V_GS, so the sense node stops
        low and the detection margin is lost.
      - high
-     - None yet. The margin holds statically, and a feed above vqd (a charge pump from vdd) is the planned fix.
-     - ``sense`` bench at vq = 1.5 V (rows sense_margin and sense_headroom): margin 0.217 V at ss_cold, met. In a run outside the benches with the pass switch cycled at 10 Mcounts/s, vpass averaged 1.32 V and the margin fell to about 0.17 V. Still open, listed in ``signoff/pending``.
+     - vpass from a regulated charge pump on vdd (F3).
+     - ``sense`` at vq = 1.5 V: margin 0.765, 0.597 and 0.952 V, and ``sense_train`` at 10 Mcounts/s: 0.426,
+       0.369 and 0.496 V (tt, ss_cold, ff_hot). Met.
    * - R2
      - After a gate window, qoff rises before the reset starts, so the clamp releases and the pass switch turns
        on with the anode still at vq, and a count can follow without a photon.
@@ -131,7 +140,8 @@ whose run fails is marked open.
      - vpass comes from a regulated charge pump on vdd (ring oscillator, cross-coupled doubler, the pump current
        set through its precharge supply by a copy of the replica), independent of vq. Its current is in logic power.
      - ``sense_train``: sense margin of the last detection of a 1 us train at 10 Mcounts/s, row
-       sense_train_margin at vq 1.5, 2.5, 3.3 V. SENSE_TRAIN
+       sense_train_margin at vq 1.5, 2.5, 3.3 V: worst 0.426, 0.369 and 0.496 V (tt, ss_cold, ff_hot), all at
+       vq 1.5 V. vpass within 5% of its level 13 to 109 ns after power-up, either supply order. Met.
    * - F4
      - A photon 0.2 to 0.7 ns before Gate rose gave a runt count pulse (0.72 V of 1.08 V at ss_cold).
      - medium
@@ -145,9 +155,9 @@ whose run fails is marked open.
      - medium
      - The clamp waits for the reset driver's off report (its NOR of input and gate). The reset nMOS turns off in
        0.2 to 0.4 ns and a 32 um antiphase dummy cancels its charge, so the reset kick stays at 9 to 11 mV.
-     - ``arm_photon`` bench, the photon fired by the clamp release, row arm_shift (at most 100 ps): 2.1, 6.0 and
-       2.4 ps (tt, ff_hot, ss_cold order as printed by the run). ``rate_poisson`` (seeded Poisson train, 40 Mcounts/s
-       against rested photons): 2.4 ps at tt (stretch). Met.
+     - ``arm_photon`` bench, the photon fired by the clamp release, row arm_shift (at most 100 ps): 1.4, 1.2 and
+       5.4 ps (tt, ss_cold, ff_hot), 727 ps at tt before the change. ``rate_poisson`` (seeded Poisson train,
+       40 Mcounts/s against rested photons): 2.1 ps at tt (stretch). Met.
    * - F6
      - The gate and function benches printed 0 for a channel that never armed, and the function bench's photon
        meant for the hold-off fell in the reset at ff, -20 C, 1.32 V.
@@ -173,12 +183,14 @@ whose run fails is marked open.
      - hlshift's latch is rebuilt (source-switched pulses, split long pull-ups), so its low-side nodes stay above
        -0.1 V (row hlshift_floor). The own set-reset latch and the kit's delay cells still show internal nodes
        0.15 to 0.2 V beyond the rails for tens of ps on fast edges.
-     - ``tools/device_stress.py`` on the function run at ff_hot, vq 3.3 V, tabled in ``doc/stress.md``. STRESS
+     - ``tools/device_stress.py`` on the function run at ff_hot, vq 3.3 V, tabled in ``doc/stress.md``: thick oxide at most 3.41 V, 46 thin-oxide devices over 1.45 V
+       (at most 1.55 V). Open, listed in ``signoff/pending``.
    * - R4
      - An unregulated pump at ff_hot would push 18 to 40 uA into the replica and lift the sense node above vdd.
      - high
      - The pump current is set through its precharge supply by a copy of the replica against an rhigh reference.
-     - ``sense`` rows sense_headroom at vq 1.5, 2.5 and 3.3 V, every corner and crossing. SENSE_HEADROOM
+     - ``sense`` rows sense_headroom at vq 1.5, 2.5 and 3.3 V: worst 0.097, 0.079 and 0.105 V (tt, ss_cold, ff_hot),
+       at least 0.067 V at the crossings. Met.
    * - R5
      - hlshift reported "off" only by an edge pulse, so a stale "on" at power-up or after a missed pulse would hang
        the handshake.

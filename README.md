@@ -36,6 +36,11 @@ photon count rate up to 80 Mcounts/s" (Optics Express 24(16), 2016), section 3.
 | ctrls, ctrlq, ctrlr | ControlS (sense resistor), ControlQ (hold-off) and ControlR (reset), 0 V to vdd |
 | count | one pulse for each detected avalanche, from detection to the start of the reset |
 
+A detection also sets L2 directly, one gate after det, and L2 is set and reset by handshake with hlshift's qoff
+and with the reset driver's report that the reset nMOS is off, so each translator acts until the other side is
+seen to follow. The pass-gate bias vpass comes from a regulated charge pump on vdd inside the sense cell, so it does
+not depend on vq.
+
 The subcircuit is `.subckt bhiqa anode vq vqd vql vdd vss gate range ctrls ctrlq ctrlr count` in
 `spice/bhiqa.spice`. The leaf cells are xschem schematics in `cells/`, and the testbenches are ngspice decks in
 `benches/`. The channel logic and its latches are described in `doc/notes/channel.md`, and each block has a note
@@ -44,50 +49,62 @@ of its own in `doc/notes/`.
 ## Results
 
 Every figure below comes from the schematic with estimated wire loads (no layout is drawn yet), simulated by
-`signoff sim signoff/bhiqa.toml BENCH --corner tt,ss_cold,ff_hot` with ControlS at 0.6 V, vq at 2.5 V and the
-bench diode of `benches/spad.spice` (0.5 pF, 2.0 V excess bias). The corners are tt (1.2 V, 27 C), ss_cold
-(1.08 V, -20 C) and ff_hot (1.32 V, 85 C).
+`signoff run signoff/bhiqa.toml` with ControlS at 0.6 V, vq at 2.5 V and the bench diode of `benches/spad.spice`
+(0.5 pF, excess bias vq - 0.5 V, so 2.0 V at 2.5 V). The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C)
+and ff_hot (1.32 V, 85 C). Every run starts from a 400 ns power-up transient (supplies ramped over 100 ns, Gate
+high), because the vpass pump's ring oscillator has no stable DC operating point.
 
 | figure | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
-| dead time, minimum hold-off and reset | at most 20 ns | 7.86 | 13.00 | 5.32 | channel |
-| onset to anode at 90% of the swing | at most 3 ns | 1.61 | 2.52 | 1.22 | channel |
-| onset to quench gate mid-swing | 1.2 ns budget | 1.18 | 1.83 | 0.89 | channel |
-| onset to count | | 0.78 | 1.11 | 0.61 | channel |
-| reset kick below ground | at most 30 mV | 22.3 | 20.9 | 25.6 | channel |
-| vq charge ratio | at most 1.5 | 0.83 | 0.87 | 0.82 | channel |
-| hold-off, short range, ControlQ 0 V | at most 10 ns | 3.62 | 6.04 | 2.35 | holdoff |
-| hold-off, short range, ControlQ vdd | at least 100 ns | 988 | 1582 | 715 | holdoff |
+| dead time, minimum hold-off and reset | at most 20 ns | 8.17 | 13.41 | 5.56 | channel |
+| onset to anode at 90% of the swing | at most 3 ns | 1.20 | 1.82 | 0.93 | channel |
+| onset to quench gate mid-swing | at most 1.2 ns | 0.67 | 0.87 | 0.57 | channel |
+| reset kick below ground | at most 30 mV | 9.5 | 9.0 | 11.4 | channel |
+| vq charge ratio | at most 1.5 | 0.85 | 0.82 | 0.88 | channel |
+| hold-off, short range, ControlQ 0 V | at most 10 ns | 3.62 | 6.05 | 2.34 | holdoff |
+| hold-off, short range, ControlQ vdd | at least 100 ns | 999 | 1598 | 723 | holdoff |
 | hold-off, long range, ControlQ 0 V | at most 100 ns | 16.0 | 25.8 | 10.8 | holdoff |
-| hold-off, long range, ControlQ vdd | at least 2000 ns | 4962 | 7725 | 3609 | holdoff |
+| hold-off, long range, ControlQ vdd | at least 2000 ns | 4973 | 7741 | 3617 | holdoff |
 | hold-off at the 30 ns setting (0.62 V), mean of 30 mismatch samples | 28.5 to 31.5 ns | 30.10 | | | holdoff_30 |
-| same, sigma over mean | at most 12% | 2.09% | | | holdoff_30 |
-| Gate falling to armed, worst window | at most 10 ns | 4.70 | 8.21 | 3.10 | gate |
+| same, sigma over mean | at most 12% | 2.10% | | | holdoff_30 |
+| Gate falling to armed, worst window | at most 10 ns | 4.88 | 6.94 | 3.37 | gate |
 | counts for photons while Gate is high | 0 | 0 | 0 | 0 | gate |
-| logic power at 10 Mcounts/s | at most 120 uW | 27.2 | | | power |
-| count errors in the photon train | 0 | 0 | 0 | 0 | function |
+| narrowest count pulse above 90% of vdd | at least 1 ns | 1.66 | 2.49 | 1.56 | gate |
+| photon at the armed instant, count delay against a prompt photon | at most 100 ps | 1.4 | 1.2 | 5.4 | arm_photon |
+| logic power at 10 Mcounts/s | at most 120 uW | 45.5 | | | power |
+| count errors in the photon train, vq 1.5, 2.5 and 3.3 V | 0 | 0 | 0 | 0 | function |
 | start-up faults, both supply orders | 0 | 0 | 0 | 0 | startup |
-| model against transistors, worst dead-time error | at most 10% | 2.74 | 3.97 | 2.11 | model |
-| count delay shift, 1 us rest against 40 Mcounts/s | at most 50 ps (stretch) | 4.5 | | | rate_shift |
+| model against transistors, worst dead-time error | at most 10% | 2.69 | 3.71 | 2.28 | model |
+| count delay shift, 1 us rest against 40 Mcounts/s periodic | at most 50 ps (stretch) | 2.7 | | | rate_shift |
+| same, seeded Poisson train at 40 Mcounts/s against rested photons | at most 50 ps (stretch) | 2.1 | | | rate_poisson |
 | jitter, estimate from .noise at the sense node | at most 30 ps rms (stretch) | 0.27 | | | jitter |
 | reset cell, ControlR 0 V and vdd | at most 2.5 and 30 ns | 1.36, 9.61 | 2.24, 15.15 | 0.92, 6.74 | rdelay |
-| reset driver, 0.65 pF from vq to 50 mV | at most 2.5 ns | 0.91 | 1.65 | 0.65 | rdrv |
-| sense margin, worst of vq 1.5, 2.5, 3.3 V | at least 0.2 V | 0.330 | 0.217 | 0.467 | sense |
-| sense headroom, worst of vq 1.5, 2.5, 3.3 V | at least 0 V | 0.066 | 0.045 | 0.074 | sense |
-| translator floor margin, worst of vq 1.5, 2.5, 3.3 V | at least 0 V | 0.053 | 0.035 | 0.038 | lvlshift |
+| reset driver, 0.65 pF from vq to 50 mV | at most 2.5 ns | 0.96 | 1.74 | 0.68 | rdrv |
+| sense margin, worst of vq 1.5, 2.5, 3.3 V | at least 0.2 V | 0.765 | 0.597 | 0.952 | sense |
+| sense margin at the last of ten photons at 10 Mcounts/s, worst vq | at least 0.2 V | 0.426 | 0.369 | 0.496 | sense_train |
+| sense headroom, worst of vq 1.5, 2.5, 3.3 V | at least 0 V | 0.097 | 0.079 | 0.105 | sense |
+| translator floor margin, worst of vq 1.5, 2.5, 3.3 V | at least 0 V | 0.054 | 0.059 | 0.039 | lvlshift |
+| hlshift reports not matching the gate, worst vq | 0 | 0 | 0 | 0 | hlshift |
+| hlshift lowest low-side node, worst vq | at least -0.1 V | -0.073 | -0.071 | -0.096 | hlshift |
 
-The dead-time and quench-edge rows of the specification are judged on the extracted core, which is not drawn
-yet, so these two figures stand on the schematic only. The jitter figure is an estimate: ngspice has no periodic
-noise analysis, so the deck divides the integrated noise of the sense node at the trip point (559 uV rms from 1 kHz
-to 100 GHz) by the slope of that node (2.08 V/ns), and the noise of the thick-oxide pass switch in the PSP model was
-not checked separately. Open items are listed in `signoff/pending`.
+`signoff run signoff/crossings.toml` runs the block benches and the gate bench at five crossings of the
+specification's ranges (ss at 85 C and 1.08 V, ff at -20 C and 1.32 V, ff at 85 C and 1.08 V, ss at -20 C with bcs
+passives, ff at 85 C and 1.32 V with wcs passives), and `doc/crossings.md` tables those runs with the channel and
+function benches there. The dead-time and quench-edge rows of the specification are judged on the extracted core,
+which is not drawn yet, so these two figures stand on the schematic only. The jitter figure is an estimate: ngspice
+has no periodic noise analysis, so the deck divides the integrated noise of the sense node at the trip point (559 uV
+rms from 1 kHz to 100 GHz) by the slope of that node (2.06 V/ns), and the noise of the thick-oxide pass switch in
+the PSP model was not checked separately. The largest voltages across each device at ff_hot and vq = 3.3 V are in
+`doc/stress.md`. Open items are listed in `signoff/pending`.
 
 ## Use
 
     make typ      # the channel at tt: dead time, quench edge, count delay, and doc/channel_cycle.png
     make check    # what CI runs: netlists, pytest, signoff run on every configuration, the pending list
 
-`make corners` and `make holdoff` run the channel and the hold-off bench at the three corners. The targets
+`make corners` and `make holdoff` run the channel and the hold-off bench at the three corners.
+`python3 tools/device_stress.py RUN_FOLDER` reruns a sign-off run folder with every node saved and lists the largest
+voltage between the terminals of each MOS. The targets
 `layout`, `drc`, `lvs`, `pex`, `datasheet` and `long` stop with a message until those parts exist.
 
 ## Tools

@@ -71,3 +71,10 @@ transient from zero with the supplies ramped over 100 ns (`optran 0 0 0 500p 400
 outcome depends on the transient's step. With 0.1 ns or 1 ns steps one of 36 channel and sense decks still failed,
 each a different one, and with 0.5 ns steps all of them converged, so a new deck that fails there is a known risk of
 this setting.
+
+The gate and function testbenches printed 0 gated counts and 0 count errors for a channel that never armed: the
+first-cut channel at ss, -20 C with bcs passives stuck with the quench on and still passed the gate bench's count.
+Every measure of a window now starts from a sentinel of 1 s, so a window that never arms reads as about 10^9 ns,
+and gated_counts reads 1000 unless both armed photons of the bench are counted. The function bench's photon meant
+for the hold-off came 4 ns after a count with a short-range hold-off of 2.2 ns at ff, -20 C, 1.32 V, and fell in
+the reset. It now comes 4 ns into a long-range hold-off, which is at least 9.8 ns at every corner and crossing.
