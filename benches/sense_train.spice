@@ -57,6 +57,8 @@ xtrip forced trip_pass trip_hold ctrls trip_det trip_vpass vqd vdd 0 sense
 xtripload trip_set1 trip_det trip_hold vdd 0 sg13g2_nor2_1
 
 .control
+* the supplies start at 0 V, so the plain operating point is the one to take here
+optran 1 1 1 500p 400n 100n
 save v(vdd) v(photon) v(det) v(xdut.sense) v(vpass) v(vpass_a) v(vpass_b) i(vdut) v(anode) v(trip_det) v(xtrip.sense)
 tran 10p 1400n 0 20p
 meas tran vdd_level find v(vdd) at=400n
