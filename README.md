@@ -111,6 +111,7 @@ voltage between the terminals of each MOS. The targets
 
 The project needs xschem (netlists), ngspice (simulation), the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with
 numpy, scipy, matplotlib and pytest, and the sign-off command `signoff`, which judges every configuration in
-`signoff/` against the locked limits in `signoff/bhiqa.limits.toml`. `.ci/run` installs the Python packages and
+`signoff/`: `bhiqa.toml` against the locked limits in `signoff/bhiqa.limits.toml`, and `crossings.toml`, the block
+and gate benches at the crossings of the operating range. `.ci/run` installs the Python packages and
 calls `make check`. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that everything that failed is listed in `signoff/pending`, which `make check` prints.
