@@ -70,7 +70,9 @@ transient from zero with the supplies ramped over 100 ns (`optran 0 0 0 500p 400
 `[spice] init`), which is a power-up ending in the gated state, since every bench holds Gate high at its start. The
 outcome depends on the transient's step. With 0.1 ns or 1 ns steps one of 36 channel and sense decks still failed,
 each a different one, and with 0.5 ns steps all of them converged, so a new deck that fails there is a known risk of
-this setting.
+this setting. The sense cell's own benches start with their supplies at 0 V and take the plain operating point
+(`optran 1 1 1 ...` in their control blocks), because the power-up transient failed in 3 of their 15 runs at the
+crossings.
 
 The gate and function testbenches printed 0 gated counts and 0 count errors for a channel that never armed: the
 first-cut channel at ss, -20 C with bcs passives stuck with the quench on and still passed the gate bench's count.
