@@ -138,10 +138,13 @@ def rerun(folder, init):
     transient = re.search(r"^\s*tran\s.*$", control.group(1), re.M)
     if not transient:
         raise StressError("run.sp runs no transient")
-    block = f".control\nset filetype=ascii\nsave all\n{transient.group(0).strip()}\nwrite stress.raw\n.endc"
+    # a deck's own optran line chooses its operating point, so it is kept
+    optran = "".join(f"{line.strip()}\n" for line in re.findall(r"^\s*optran\s.*$", control.group(1), re.M))
+    block = f".control\nset filetype=ascii\nsave all\n{optran}{transient.group(0).strip()}\nwrite stress.raw\n.endc"
     (folder / "stress.sp").write_text(deck[:control.start()] + block + deck[control.end():])
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
     (folder / ".spiceinit").write_text(kit.read_text() + "\nset num_threads=1\n" + "".join(f"{line}\n" for line in init))
+    (folder / "stress.raw").unlink(missing_ok=True)
     environment = dict(os.environ, PDK="ihp-sg13g2")
     result = subprocess.run(["ngspice", "-b", "stress.sp"], cwd=folder, capture_output=True, text=True,
                             env=environment)
