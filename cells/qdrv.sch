@@ -57,11 +57,3 @@ C {lab_pin.sym} 3500 -260 0 1 {name=l29 lab=vql}
 C {lab_pin.sym} 3500 -200 0 1 {name=l30 lab=vqd}
 C {lab_pin.sym} 3500 -140 0 1 {name=l31 lab=vss}
 T {isolated p-well, lv nMOS bodies at vql} 3560 -220 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 60 0 0 {name=C1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 0 30 0 1 {name=l32 lab=qgate}
-C {lab_pin.sym} 0 90 0 1 {name=l33 lab=vss}
-T {wire} 60 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 500 60 0 0 {name=C2 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 500 30 0 1 {name=l34 lab=anode}
-C {lab_pin.sym} 500 90 0 1 {name=l35 lab=vss}
-T {wire to the pad} 560 40 0 0 0.2 0.2 {}

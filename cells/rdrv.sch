@@ -66,10 +66,3 @@ C {lab_pin.sym} 380 480 0 0 {name=l38 lab=gate}
 C {lab_pin.sym} 420 510 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 420 480 0 1 {name=l40 lab=vss}
 T {low trip, off only once M5 is off} 460 460 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1800 -130 0 0 {name=C1 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1800 -160 0 1 {name=l41 lab=gate}
-C {lab_pin.sym} 1800 -100 0 1 {name=l42 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2000 -130 0 0 {name=C2 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 2000 -160 0 1 {name=l43 lab=anode}
-C {lab_pin.sym} 2000 -100 0 1 {name=l44 lab=vss}
-T {anode strap} 2040 -90 0 0 0.2 0.2 {}
