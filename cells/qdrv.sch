@@ -52,7 +52,7 @@ C {lab_pin.sym} 2980 -200 0 0 {name=l26 lab=qgate}
 C {lab_pin.sym} 3020 -230 0 1 {name=l27 lab=vq}
 C {lab_pin.sym} 3020 -200 0 1 {name=l28 lab=vq}
 T {quench pMOS, about 24 fF on the anode} 3060 -220 0 0 0.2 0.2 {}
-C {sg13g2_pr/isolbox.sym} 3500 -200 0 0 {name=D1 model=isolbox w=10u l=10u spiceprefix=X}
+C {sg13g2_pr/isolbox.sym} 3500 -200 0 0 {name=D1 model=isolbox w=12.47u l=9.1u spiceprefix=X}
 C {lab_pin.sym} 3500 -260 0 1 {name=l29 lab=vql}
 C {lab_pin.sym} 3500 -200 0 1 {name=l30 lab=vqd}
 C {lab_pin.sym} 3500 -140 0 1 {name=l31 lab=vss}

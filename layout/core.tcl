@@ -198,7 +198,7 @@ proc nwell {x1 x2} {
 # an isolated p-well (the schematic's isolbox) over the row from x1 to x2: a deep n-well 1.9 um round
 # the active, closed by an n-well ring 1.2 um wide that overlaps it by 0.8 um, with an n-tap ring tied
 # to net; the pads stay inside
-proc isowell {x1 x2 net} {
+proc isowell {x1 x2 net {well vql} {substrate vss}} {
     global C
     set a [expr {$x1 - 1.9}]
     set b [expr {$x2 + 1.9}]
@@ -210,6 +210,9 @@ proc isowell {x1 x2 net} {
         rect nwell [expr {$xa - 0.4}] [expr {$ya - 0.4}] [expr {$xb + 0.4}] [expr {$yb + 0.4}]
     }
     tapring ntap $net [expr {$a - 0.02}] [expr {$lo - 0.02}] [expr {$b + 0.02}] [expr {$hi + 0.02}]
+    # Magic joins the nMOS bodies to the p-tap only through a drawn p-well
+    rect pwell [expr {$a + 0.8}] [expr {$lo + 0.8}] [expr {$b - 0.8}] [expr {$hi - 0.8}]
+    lappend C(isolbox) [list $well $net $substrate [expr {$b - $a}] [expr {$hi - $lo}]]
 }
 
 # finishing
@@ -244,6 +247,40 @@ proc cell_end {joins ports} {
     select top cell
     save $C(name)
     gds write $root/build/gds/$C(name).gds
+    if {[info exists C(isolbox)]} { extract_own $ports }
+}
+
+# Magic extracts no isolbox: the cell's own extraction is Magic's, flat, with capacitance, plus one
+# isolbox for each deep n-well as drawn
+proc extract_own {ports} {
+    global C root
+    set name $C(name)
+    file mkdir $root/build/own
+    flatten ${name}_flat
+    load ${name}_flat
+    extract all
+    ext2spice format ngspice
+    ext2spice cthresh 0
+    ext2spice subcircuit top off
+    ext2spice -o $root/build/own/$name.raw
+    load $name
+    set in [open $root/build/own/$name.raw]
+    set out [open $root/build/own/$name.spice w]
+    puts $out "* $name: Magic's flat extraction of the drawn cell, with its isolated p-wells"
+    puts $out ".subckt $name $ports"
+    foreach line [split [read $in] \n] {
+        if {[regexp {^\*|^\.end|^$} $line]} { continue }
+        puts $out $line
+    }
+    set i 1
+    foreach box $C(isolbox) {
+        lassign $box well iso substrate w l
+        puts $out [format "XD%d %s %s %s isolbox l=%.3fu w=%.3fu" $i $well $iso $substrate $l $w]
+        incr i
+    }
+    puts $out ".ends $name"
+    close $in
+    close $out
 }
 
 # rdrv
@@ -294,7 +331,7 @@ tie ptap vql
 mos M2 sg13_lv_nmos 1.5 0.13 1 {D stage1 G in S vql}
 mos M4 sg13_lv_nmos 1.5 0.13 2 {D stage2 G stage1 S vql}
 mos M6 sg13_lv_nmos 2 0.13 8 {D qgate G stage2 S vql}
-isowell $x1 [expr {$C(x) - 0.6}] vqd
+isowell $x1 [expr {$C(x) - 0.6}] vqd vql vss
 skip 3.0
 tie ptap vss
 cell_end {qgate 10.0 stage1 30.0 stage2 32.0} {in qgate anode vq vqd vql vss}
