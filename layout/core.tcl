@@ -85,7 +85,14 @@ proc drop {side net x y} {
     reach $side $net $x
     set yt $C(y,$side,$net)
     vwire m2 $x $y $yt
-    via 2 $x $yt
+    if {$C(w,$side,$net) < 0.8} {
+        via 2 $x $yt
+        return
+    }
+    # two cuts into a strap, their pads merged
+    rect m2 [expr {$x - 0.145}] [expr {$yt - 0.355}] [expr {$x + 0.145}] [expr {$yt + 0.355}]
+    via 2 $x [expr {$yt - 0.21}]
+    via 2 $x [expr {$yt + 0.21}]
 }
 
 # devices
@@ -287,7 +294,7 @@ proc extract_own {ports} {
 
 # reset driver: the reset nMOS (8 fingers) and its antiphase dummy beside the anode in a p-tap ring,
 # then the low-side inverters and the off report
-cell_begin rdrv 8 {anode vss vdd drive gate stack off} {gate drive in}
+cell_begin rdrv 8 {anode=1.0 vss vdd drive gate stack off} {gate drive in}
 skip 1.0
 set x1 $C(x)
 mos M5 sg13_hv_nmos 6 0.45 8 {D anode G gate S vss}      ;# reset switch, 48 um: discharges 0.5 pF in the budget
