@@ -2,6 +2,9 @@ export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := sense lvlshift hlshift qdrv rdrv holdoff rdelay srlatch
+DRAWN := rdrv qdrv
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/bhiqa.toml
 SIM := signoff sim $(CONFIG)
@@ -31,21 +34,37 @@ holdoff: netlists
 	$(SIM) holdoff --corner tt,ss_cold,ff_hot -j 3
 
 # every configuration but the locked limits, each judged by its own last line
-signoff: netlists
+signoff: netlists layout
 	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  name=$$(basename $$config .toml); \
 	  signoff run $$config -j $(CORES) 2>&1 | tee build/$$name.signoff.log; \
 	  tail -n 1 build/$$name.signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
 	done; exit $$status
 
-check: netlists
+check: netlists layout
 	python3 -m pytest -q tests
 	$(MAKE) signoff
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-layout drc lvs pex:
-	@echo "make $@: the drawn core (sense, lvlshift, hlshift, qdrv, rdrv) is not laid out yet"; exit 1
+# the drawn core: GDS under build/gds, the own extractions of cells with an isolated p-well under build/own
+layout: build/gds/.done
+
+build/gds/.done: layout/core.tcl
+	@mkdir -p build/gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl </dev/null >build/layout.log 2>&1 || { tail -20 build/layout.log; exit 1; }
+	@for cell in $(DRAWN); do test -s build/gds/$$cell.gds || { echo "no GDS for $$cell"; exit 1; }; done
+	@touch $@
+
+drc lvs pex: layout netlists
+	@status=0; for cell in $(DRAWN); do \
+	  signoff run signoff/$$cell.toml --only $@ >build/$$cell.$@.log 2>&1; \
+	  grep -v 'note:' build/$$cell.$@.log | tail -n 4; \
+	  tail -n 1 build/$$cell.$@.log | grep -Eq '^SIGNOFF (PARTIAL|OPEN)' || status=1; \
+	done; exit $$status
+
+doc/core.png: build/gds/.done tools/plot_layout.py
+	$(PYTHON_EXE) tools/plot_layout.py $@ $(DRAWN:%=build/gds/%.gds)
 
 model: netlists
 	$(SIM) model --corner tt,ss_cold,ff_hot -j 3
