@@ -51,3 +51,11 @@ With the 60 um quench pMOS and the earlier taper of 4 per stage, onset to the an
 ss_cold against 2.2 ns, with 0.80 ns of it from the translator's set input to the quench gate. The skewed stages
 and the faster translator bring set to quench gate to 0.38 ns at ss_cold (vq = 2.5 V), and the wider pMOS does the
 rest.
+
+## Layout
+
+The quench pMOS (16 fingers of 5 um) stands at the anode end of the row in its own n-tap ring at vq, with 1 um
+anode and vq straps. The three inverter pMOS share an n-well at vqd, and their nMOS sit in one isolated p-well at
+vql. The cell is 784 um2. Its block bench drives the whole swing of 0.7 pF from ground, which in the channel the
+avalanche mostly makes. Input to anode at 90% of vq takes 1.67, 3.74 and 1.00 ns at tt, ss_cold and ff_hot on the
+extracted cell (3.50 ns at ss_cold on the schematic), from `signoff run signoff/qdrv.toml`.

@@ -57,3 +57,10 @@ to gate-to-armed. M4 was therefore made fast (2 um) and the dummy M11 added. In 
 dummy left 30 mV of kick at ff_hot, and 32 um with the 2 um pull-down left 11 mV, 7.5 mV and 9.6 mV at ff_hot,
 ss_cold and tt, with the gate off 0.2 to 0.4 ns after `in` falls. The NOR clamp of the gate (M6) was removed,
 because the 2 um pull-down holds the gate by itself.
+
+## Layout
+
+The reset nMOS (8 fingers of 6 um) and its dummy (4 fingers of 8 um) stand side by side in one p-tap ring at the
+anode end of the row, and the drains of both drop into a 1 um anode strap with two cuts each. The low-side
+inverters and the off report follow, the pMOS in one n-well. The cell is 550 um2. With the drawn cell the discharge
+takes 1.01, 1.82 and 0.72 ns at tt, ss_cold and ff_hot (extracted, `signoff run signoff/rdrv.toml`).
