@@ -33,12 +33,20 @@ corners: netlists
 holdoff: netlists
 	$(SIM) holdoff --corner tt,ss_cold,ff_hot -j 3
 
-# every configuration but the locked limits, each judged by its own last line
+# every configuration but the locked limits, each judged by its own last line; the channel's configuration takes
+# most of the cores while the others run one after another beside it
+MAIN_JOBS := $(shell echo $$(( $(CORES) > 4 ? $(CORES) - 3 : 1 )))
+SIDE_JOBS := $(shell echo $$(( $(CORES) > 4 ? 3 : 1 )))
+OTHER_CONFIGS := $(filter-out %.limits.toml signoff/bhiqa.toml,$(wildcard signoff/*.toml))
+
 signoff: netlists layout
-	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
-	  name=$$(basename $$config .toml); \
-	  signoff run $$config -j $(CORES) 2>&1 | tee build/$$name.signoff.log; \
-	  tail -n 1 build/$$name.signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
+	@signoff run $(CONFIG) -j $(MAIN_JOBS) >build/bhiqa.signoff.log 2>&1 & main=$$!; \
+	for config in $(OTHER_CONFIGS); do \
+	  signoff run $$config -j $(SIDE_JOBS) >build/$$(basename $$config .toml).signoff.log 2>&1; \
+	done; wait $$main; \
+	status=0; for config in $(CONFIG) $(OTHER_CONFIGS); do \
+	  log=build/$$(basename $$config .toml).signoff.log; cat $$log; \
+	  tail -n 1 $$log | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
 	done; exit $$status
 
 check: netlists layout
