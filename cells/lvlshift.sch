@@ -76,19 +76,3 @@ C {lab_pin.sym} 1000 0 0 1 {name=l41 lab=vql}
 C {lab_pin.sym} 1000 60 0 1 {name=l42 lab=vqd}
 C {lab_pin.sym} 1000 120 0 1 {name=l43 lab=vss}
 T {isolated p-well, lv nMOS bodies at vql} 1060 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1500 60 0 0 {name=C1 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1500 30 0 1 {name=l44 lab=set_mirror}
-C {lab_pin.sym} 1500 90 0 1 {name=l45 lab=vss}
-T {wire} 1560 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2000 60 0 0 {name=C2 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 2000 30 0 1 {name=l46 lab=reset_mirror}
-C {lab_pin.sym} 2000 90 0 1 {name=l47 lab=vss}
-T {wire} 2060 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2500 60 0 0 {name=C3 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 2500 30 0 1 {name=l48 lab=q}
-C {lab_pin.sym} 2500 90 0 1 {name=l49 lab=vss}
-T {wire to qdrv} 2560 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 3000 60 0 0 {name=C4 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 3000 30 0 1 {name=l50 lab=qb}
-C {lab_pin.sym} 3000 90 0 1 {name=l51 lab=vss}
-T {wire} 3060 40 0 0 0.2 0.2 {}

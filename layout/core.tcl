@@ -91,12 +91,13 @@ proc drop {side net x y} {
 # devices
 
 # one transistor from the kit's generator, its bounding box starting at the cell's cursor, its diffusion
-# bottom on the base line; nets is {D net G net S net}; w is the width of one finger
-proc mos {name type w l nf nets {gap 0.6}} {
+# bottom on the base line; nets is {D net G net S net}; w is the width of one finger; extra holds
+# generator parameters or rule values that override the kit's for this device
+proc mos {name type w l nf nets {gap 0.6} {extra {}}} {
     global C
     box values $C(x) 0 $C(x) 0
     magic::gencell sg13g2::$type $name w $w l $l nf $nf guard 0 topc 1 botc 0 conn_gates 1 doports 1 \
-        viasrc 0 viadrn 0 viagate 0
+        viasrc 0 viadrn 0 viagate 0 {*}$extra
     set def [instance list celldef $name]
     load $def
     select top cell
@@ -298,3 +299,35 @@ isowell $x1 [expr {$C(x) - 0.6}] vqd
 skip 3.0
 tie ptap vss
 cell_end {qgate 10.0 stage1 30.0 stage2 32.0} {in qgate anode vq vqd vql vss}
+
+# lvlshift
+
+# low-to-high translator: the hv pull-downs on the substrate, the mirrors and keepers in one n-well at vqd,
+# the latch nMOS in a deep n-well whose p-well is vql; the set side of each pair on the left, and the q and
+# qb tracks never side by side
+cell_begin lvlshift 8 {vss set_mirror q vqd qb reset_mirror vql} {set_mirror qb set reset q reset_mirror}
+skip 0.6
+tie ptap vss
+mos M1 sg13_hv_nmos 1.5 0.45 2 {D set_mirror G set S vss}
+mos M2 sg13_hv_nmos 1.5 0.45 2 {D reset_mirror G reset S vss}
+skip 1.6
+set x1 $C(x)
+tie ntap vqd
+mos M3 sg13_lv_pmos 2 0.13 1 {D set_mirror G set_mirror S vqd}
+mos M4 sg13_lv_pmos 8 0.13 1 {D q G set_mirror S vqd}
+mos M6 sg13_lv_pmos 8 0.13 1 {D qb G reset_mirror S vqd}
+mos M5 sg13_lv_pmos 2 0.13 1 {D reset_mirror G reset_mirror S vqd}
+# the generator leaves the gate contact of a 0.15 um finger 0.145 um from the source and drain Metal1,
+# below M1.b, so the keepers have it moved out
+mos M7 sg13_lv_pmos 0.15 0.3 1 {D q G qb S vqd} 0.6 {gate_to_polycont 0.27}
+mos M9 sg13_lv_pmos 0.15 0.3 1 {D qb G q S vqd} 0.6 {gate_to_polycont 0.27}
+nwell $x1 [expr {$C(x) - 0.6}]
+skip 4.0
+set x1 $C(x)
+tie ptap vql
+mos M8 sg13_lv_nmos 0.2 0.13 1 {D q G qb S vql}
+mos M10 sg13_lv_nmos 0.2 0.13 1 {D qb G q S vql}
+isowell $x1 [expr {$C(x) - 0.6}] vqd
+skip 3.0
+tie ptap vss
+cell_end {set_mirror 8.6 reset_mirror 16.9 q 22.4 qb 23.2} {set reset q qb vqd vql vss}

@@ -36,13 +36,13 @@ diode, up to about 0.3 mA at ff, -20 C, 1.32 V.
 | M4, M6 | 8 um / 0.13 um | mirror gain 4, overpowers M8 or M10 by a wide margin at ss_cold |
 | M7, M9 | 0.15 um / 0.3 um | keepers, hold the high node while both inputs are low |
 | M8, M10 | 0.2 um / 0.13 um | hold the low node within 3 mV of vql, weak enough for the mirrors |
-| C1 to C4 | 2 fF | wire estimates |
 
 The cell draws no static current while both inputs are low.
 
 ## Results
 
-Schematic with wire estimates, from `benches/lvlshift.spice` run by `signoff sim signoff/bhiqa.toml lvlshift
+Schematic with wire estimates of 2 fF on set_mirror, reset_mirror, q and qb (since removed, the extracted layout
+takes their place), from `benches/lvlshift.spice` run by `signoff sim signoff/bhiqa.toml lvlshift
 --corner tt,ss_cold,ff_hot --at vq=1.5,2.5,3.3` and `signoff sim signoff/crossings.toml lvlshift`. The bench
 closes the handshake as in the channel. A command from a PWL source passes through a kit inverter, set and reset
 are sg13g2_nor2_2 gates of the command and of qoff, which is hlshift's output sensing the real quench gate, and qoff
@@ -89,7 +89,49 @@ takes 36 to 61 mV below vql as the quench gate switches. qoff_delay_ns is set mo
 higher than with the edge-pulsed cell because each pull-down draws from vqd until qoff reports the new state.
 Mismatch has not been run.
 
+## Layout
+
+The cell is one row in `layout/core.tcl`, 32.6 um by 18.6 um (lvlshift.area_um2 = 605.06). From the left, a
+substrate tie and the hv pull-downs M1 and M2 are followed by one n-well at vqd holding the mirrors as M3, M4, M6,
+M5 and the keepers M7 and M9, then the deep n-well of D1 with its vql tie and the latch nMOS M8 and M10, and a
+last substrate tie. The set half always sits left of the reset half, so the two paths have the same devices and
+the same wiring. The q and qb tracks are never neighbours, and each has the same kinds of neighbour as the other.
+This brings the coupling between q and qb to 2.4 fF, from 6.7 fF with the two tracks side by side. The wiring
+capacitance of each node is below (Magic's extraction, `signoff extract`).
+
+| net | capacitance (fF) |
+|---|---|
+| q | 12.9 |
+| qb | 13.4 |
+| set_mirror | 6.8 |
+| reset_mirror | 7.4 |
+
+The block row lvlshift_low is run by `benches/lvlshift_block.spice` (`signoff/lvlshift.toml`). Set and reset come
+from sg13g2_inv_1 gates on vdd, each output carries an sg13g2_inv_2 between vqd and vql in place of the quench
+driver's first stage, and the deck runs reset, set, reset, set, reset with 3 ns pulses. low_error_v is the worst
+distance of the low output from vql at the end of each pulse and just before the next one, plus 1 V for a wrong state. The
+delays run from the input's mid-swing to the rising output's mid-swing, worst of two. The first set follows a long
+idle time and is the slower one.
+
+| corner | low_error_v (V), schematic | low_error_v (V), extracted | set_delay_ns, schematic / extracted | reset_delay_ns, schematic / extracted |
+|---|---|---|---|---|
+| tt | 0.0071 | 0.0103 | 0.106 / 0.136 | 0.098 / 0.124 |
+| ss_cold | 0.0088 | 0.0142 | 0.166 / 0.217 | 0.142 / 0.182 |
+| ff_hot | 0.0079 | 0.0111 | 0.078 / 0.097 | 0.077 / 0.097 |
+
+vq is 2.5 V in every run, and the limit is 0.1 V. The low output is highest at the end of a pulse, while the
+active mirror still drives, and falls to 2 mV above vql once the input is released. The schematic figures are from
+`signoff sim signoff/lvlshift.toml lvlshift_block --corner tt,ss_cold,ff_hot --schematic`. Magic does not extract
+the isolbox, so signoff neither extracts this cell nor compares it with the schematic. The extracted figures are
+from Magic's netlist of the drawn cell, written by `signoff extract` on a copy of the schematic without D1, with D1
+added back and given to the configuration as the cell's `extracted` netlist. The same copy of the schematic matches
+the layout in LVS (10 devices, 7 ports).
+
 ## Design failures
+
+The kit's generator places the gate contact of a 0.15 um finger with its Metal1 0.145 um from the source and
+drain Metal1, which fails M1.b (0.18 um) at both keepers, M7 and M9. The keepers are generated with
+gate_to_polycont = 0.27 um, which moves the gate contact out by 0.04 um and clears the rule.
 
 The edge-pulsed cell (an rhigh and cap_cmim differentiator in front of each pull-down) acted once per input edge
 and never retried. At ss, -20 C, 1.08 V with bcs passives, the reset pulse reached only 0.87 V for 1.4 ns, the
