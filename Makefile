@@ -2,7 +2,7 @@ export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := sense lvlshift hlshift qdrv rdrv holdoff rdelay srlatch
-DRAWN := rdrv qdrv
+DRAWN := rdrv qdrv lvlshift
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 NETLISTS := $(CELLS:%=build/netlist/%.spice)

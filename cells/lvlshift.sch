@@ -71,7 +71,7 @@ C {lab_pin.sym} 480 60 0 0 {name=l38 lab=q}
 C {lab_pin.sym} 520 90 0 1 {name=l39 lab=vql}
 C {lab_pin.sym} 520 60 0 1 {name=l40 lab=vql}
 T {as M8} 560 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/isolbox.sym} 1000 60 0 0 {name=D1 model=isolbox w=10u l=10u spiceprefix=X}
+C {sg13g2_pr/isolbox.sym} 1000 60 0 0 {name=D1 model=isolbox w=7.1u l=12.1u spiceprefix=X}
 C {lab_pin.sym} 1000 0 0 1 {name=l41 lab=vql}
 C {lab_pin.sym} 1000 60 0 1 {name=l42 lab=vqd}
 C {lab_pin.sym} 1000 120 0 1 {name=l43 lab=vss}
