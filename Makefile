@@ -60,7 +60,9 @@ layout: build/gds/.done
 
 build/gds/.done: layout/core.tcl
 	@mkdir -p build/gds
+	@rm -f build/gds/*.gds build/own/*.spice
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl </dev/null >build/layout.log 2>&1 || { tail -20 build/layout.log; exit 1; }
+	@! grep -A3 '^Error' build/layout.log
 	@for cell in $(DRAWN); do test -s build/gds/$$cell.gds || { echo "no GDS for $$cell"; exit 1; }; done
 	@touch $@
 

@@ -44,26 +44,25 @@ proc cell_begin {name h south north} {
     set C(h) $h
     set C(padS) -0.75                      ;# source/drain pads, below the poly end caps
     set C(padG) [expr {$h + 0.95}]         ;# gate pads, above the gate contact bar
-    # tracks 0.24 um wide at 0.55 um pitch; a net written NET=W gets a W um track (the anode strap)
-    set y -1.58
-    set wl 0.0
-    foreach item $south {
-        lassign [split $item =] net wt
-        if {$wt eq ""} { set wt 0.24 }
-        set y [expr {$y - $wl/2.0 - 0.31 - $wt/2.0}]
-        set C(y,S,$net) $y
-        set C(w,S,$net) $wt
-        set wl $wt
-    }
-    set y [expr {$h + 1.78}]
-    set wl 0.0
-    foreach item $north {
-        lassign [split $item =] net wt
-        if {$wt eq ""} { set wt 0.24 }
-        set y [expr {$y + $wl/2.0 + 0.31 + $wt/2.0}]
-        set C(y,N,$net) $y
-        set C(w,N,$net) $wt
-        set wl $wt
+    # tracks 0.24 um wide at 0.55 um pitch; a net written NET=W gets a W um track (the anode strap), and nets
+    # written A/B share one lane, which cell_end checks
+    foreach side {S N} list [list $south $north] y [list -1.58 [expr {$h + 1.78}]] sign {-1 1} {
+        set wl 0.0
+        foreach lane $list {
+            set wt 0.24
+            foreach item [split $lane /] {
+                lassign [split $item =] net w
+                if {$w ne ""} { set wt [expr {max($wt, $w)}] }
+            }
+            set y [expr {$y + $sign * ($wl/2.0 + 0.31 + $wt/2.0)}]
+            foreach item [split $lane /] {
+                lassign [split $item =] net w
+                set C(y,$side,$net) $y
+                set C(w,$side,$net) [expr {$w eq "" ? 0.24 : $w}]
+                lappend C(lane,$side,$y) $net
+            }
+            set wl $wt
+        }
     }
 }
 
@@ -235,6 +234,19 @@ proc cell_end {joins ports} {
         via 3 $x $C(y,N,$net)
         vwire m4 $x $C(y,S,$net) $C(y,N,$net) 0.3
     }
+    foreach key [array names C lane,*] {
+        set spans {}
+        foreach net $C($key) {
+            lassign [split $key ,] - side
+            if {[info exists C(x1,$side,$net)]} { lappend spans [list $C(x1,$side,$net) $C(x2,$side,$net) $net] }
+        }
+        set spans [lsort -real -index 0 $spans]
+        for {set i 1} {$i < [llength $spans]} {incr i} {
+            lassign [lindex $spans [expr {$i - 1}]] - right left_net
+            lassign [lindex $spans $i] left - net
+            if {$left - $right < 1.0} { error "$C(name): tracks $left_net and $net overlap in one lane" }
+        }
+    }
     foreach key [array names C x1,*] {
         lassign [split $key ,] - side net
         set y $C(y,$side,$net)
@@ -320,29 +332,33 @@ cell_end {drive 3.0 gate 5.0} {in anode off vdd vss}
 # qdrv
 
 # quench driver: the quench pMOS (16 fingers) beside the anode in its own n-well ring at vq, then the
-# tapered inverters between vqd and vql, their nMOS in one deep n-well whose p-well is vql
-cell_begin qdrv 5 {anode=1.0 vq=1.0 vqd qgate stage1 stage2 vql vss} {qgate in stage1 stage2}
+# tapered inverters between vqd and vql, last stage first so the quench gate stays short; their nMOS in one
+# deep n-well whose p-well is vql
+cell_begin qdrv 5 {anode=1.0/qgate vq=1.0/stage2 stage1 vqd vql vss} {qgate/in stage1 stage2}
 skip 1.6
 set x1 $C(x)
 mos M7 sg13_hv_pmos 5 0.4 16 {D anode G qgate S vq}        ;# quench switch, 80 um: anode to vq in the budget
 ring ntap vq $x1 [expr {$C(x) - 0.6}]
 skip 3.4
 set x1 $C(x)
+set xgate [expr {$x1 - 0.3}]
 tie ntap vqd
-mos M1 sg13_lv_pmos 1.5 0.13 1 {D stage1 G in S vqd}
-mos M3 sg13_lv_pmos 4 0.13 2 {D stage2 G stage1 S vqd}
 mos M5 sg13_lv_pmos 3 0.13 8 {D qgate G stage2 S vqd}      ;# taper of about 3 per stage into the quench gate
+set xstage2 $C(x)
+mos M3 sg13_lv_pmos 4 0.13 2 {D stage2 G stage1 S vqd}
+set xstage1 $C(x)
+mos M1 sg13_lv_pmos 1.5 0.13 1 {D stage1 G in S vqd}
 nwell $x1 [expr {$C(x) - 0.6}]
 skip 4.0
 set x1 $C(x)
 tie ptap vql
-mos M2 sg13_lv_nmos 1.5 0.13 1 {D stage1 G in S vql}
-mos M4 sg13_lv_nmos 1.5 0.13 2 {D stage2 G stage1 S vql}
 mos M6 sg13_lv_nmos 2 0.13 8 {D qgate G stage2 S vql}
+mos M4 sg13_lv_nmos 1.5 0.13 2 {D stage2 G stage1 S vql}
+mos M2 sg13_lv_nmos 1.5 0.13 1 {D stage1 G in S vql}
 isowell $x1 [expr {$C(x) - 0.6}] vqd vql vss
 skip 3.0
 tie ptap vss
-cell_end {qgate 10.0 stage1 30.0 stage2 32.0} {in qgate anode vq vqd vql vss}
+cell_end [list qgate $xgate stage2 $xstage2 stage1 $xstage1] {in qgate anode vq vqd vql vss}
 
 # lvlshift
 
