@@ -2,9 +2,8 @@ export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := sense lvlshift hlshift qdrv rdrv holdoff rdelay srlatch
-DRAWN := rdrv qdrv lvlshift
+DRAWN := rdrv qdrv lvlshift sense
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-PYTHON_EXE ?= python3
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/bhiqa.toml
 SIM := signoff sim $(CONFIG)
@@ -58,12 +57,13 @@ check: netlists layout
 # the drawn core: GDS under build/gds, the own extractions of cells with an isolated p-well under build/own
 layout: build/gds/.done
 
-build/gds/.done: layout/core.tcl
+build/gds/.done: layout/core.tcl layout/rhigh_layers.py
 	@mkdir -p build/gds
 	@rm -f build/gds/*.gds build/own/*.spice
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl </dev/null >build/layout.log 2>&1 || { tail -20 build/layout.log; exit 1; }
 	@! grep -A3 '^Error' build/layout.log
 	@for cell in $(DRAWN); do test -s build/gds/$$cell.gds || { echo "no GDS for $$cell"; exit 1; }; done
+	python3 layout/rhigh_layers.py build/gds/sense.gds
 	@touch $@
 
 drc lvs pex: layout netlists
@@ -74,7 +74,7 @@ drc lvs pex: layout netlists
 	done; exit $$status
 
 doc/core.png: build/gds/.done tools/plot_layout.py
-	$(PYTHON_EXE) tools/plot_layout.py $@ $(DRAWN:%=build/gds/%.gds)
+	python3 tools/plot_layout.py $@ $(DRAWN:%=build/gds/%.gds)
 
 model: netlists
 	$(SIM) model --corner tt,ss_cold,ff_hot -j 3

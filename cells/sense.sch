@@ -154,16 +154,6 @@ C {lab_pin.sym} 920 570 0 1 {name=l101 lab=holdb}
 C {lab_pin.sym} 880 600 0 0 {name=l102 lab=hold}
 C {lab_pin.sym} 920 630 0 1 {name=l103 lab=vss}
 C {lab_pin.sym} 920 600 0 1 {name=l104 lab=vss}
-T {wire estimates} 1290 430 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 1350 550 0 0 {name=C2 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1350 520 0 1 {name=l105 lab=sense}
-C {lab_pin.sym} 1350 580 0 1 {name=l106 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1500 550 0 0 {name=C3 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1500 520 0 1 {name=l107 lab=det}
-C {lab_pin.sym} 1500 580 0 1 {name=l108 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1650 550 0 0 {name=C4 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1650 520 0 1 {name=l109 lab=pgate}
-C {lab_pin.sym} 1650 580 0 1 {name=l110 lab=vss}
 T {level sense: replica copy against a reference} -40 830 0 0 0.3 0.3 {}
 C {sg13g2_pr/rhigh.sym} 0 950 0 0 {name=R2 w=0.5u l=200u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 920 0 1 {name=l201 lab=vdd}
@@ -229,7 +219,7 @@ C {sg13g2_pr/cap_cmim.sym} 1800 1450 0 0 {name=C6 model=cap_cmim w=20u l=20u m=1
 C {lab_pin.sym} 1800 1420 0 1 {name=l241 lab=topa}
 C {lab_pin.sym} 1800 1480 0 1 {name=l242 lab=clka}
 T {about 0.6 pF} 1890 1445 0 0 0.2 0.2 {}
-C {sg13g2_pr/isolbox.sym} 2400 1450 0 0 {name=D1 model=isolbox w=6u l=6u spiceprefix=X}
+C {sg13g2_pr/isolbox.sym} 2400 1450 0 0 {name=D1 model=isolbox w=7.62u l=6.1u spiceprefix=X}
 C {lab_pin.sym} 2400 1390 0 1 {name=l323 lab=vpre}
 C {lab_pin.sym} 2400 1450 0 1 {name=l324 lab=vdd}
 C {lab_pin.sym} 2400 1510 0 1 {name=l325 lab=vss}

@@ -40,13 +40,21 @@ proc cell_begin {name h south north} {
     select top cell
     delete
     set C(name) $name
+    set C(row) 1
+    tracks 0.0 $h $south $north
+}
+
+# the row's base line y0 and its track channels
+proc tracks {y0 h south north} {
+    global C
+    set C(y0) $y0
     set C(x) 0.0
     set C(h) $h
-    set C(padS) -0.75                      ;# source/drain pads, below the poly end caps
-    set C(padG) [expr {$h + 0.95}]         ;# gate pads, above the gate contact bar
+    set C(padS) [expr {$y0 - 0.75}]        ;# source/drain pads, below the poly end caps
+    set C(padG) [expr {$y0 + $h + 0.95}]   ;# gate pads, above the gate contact bar
     # tracks 0.24 um wide at 0.55 um pitch; a net written NET=W gets a W um track (the anode strap), and nets
     # written A/B share one lane, which cell_end checks
-    foreach side {S N} list [list $south $north] y [list -1.58 [expr {$h + 1.78}]] sign {-1 1} {
+    foreach side {S N} list [list $south $north] y [list [expr {$y0 - 1.58}] [expr {$y0 + $h + 1.78}]] sign {-1 1} {
         set wl 0.0
         foreach lane $list {
             set wt 0.24
@@ -101,8 +109,11 @@ proc drop {side net x y} {
 # generator parameters or rule values that override the kit's for this device
 proc mos {name type w l nf nets {gap 0.6} {extra {}}} {
     global C
-    box values $C(x) 0 $C(x) 0
-    magic::gencell sg13g2::$type $name w $w l $l nf $nf guard 0 topc 1 botc 0 conn_gates 1 doports 1 \
+    # a lone finger under 0.3 um has its diffusion widened round the contacts, and the gate bar of
+    # conn_gates would pass 0.145 um above them (M1.b)
+    set bar [expr {$nf > 1 || $w >= 0.3}]
+    box values $C(x) $C(y0) $C(x) $C(y0)
+    magic::gencell sg13g2::$type $name w $w l $l nf $nf guard 0 topc 1 botc 0 conn_gates $bar doports 1 \
         viasrc 0 viadrn 0 viagate 0 {*}$extra
     set def [instance list celldef $name]
     load $def
@@ -123,10 +134,10 @@ proc mos {name type w l nf nets {gap 0.6} {extra {}}} {
     move n $dy
     select clear
     set ox [expr {$C(x) - [lindex $cb 0]}]
-    set oy [expr {$dy - [lindex $cb 1]}]
+    set oy [expr {$C(y0) + $dy - [lindex $cb 1]}]
     set x0 [expr {[lindex $p(d) 0] + $ox}]
     set pitch [expr {[lindex $p(s) 0] - [lindex $p(d) 0]}]
-    set ymid [expr {$w/2.0}]
+    set ymid [expr {$C(y0) + $w/2.0}]
     # source and drain fingers: Metal1 down past the poly end caps, via1, Metal2 to the track
     for {set k 0} {$k <= $nf} {incr k} {
         set x [expr {$x0 + $k*$pitch}]
@@ -159,9 +170,10 @@ proc tie {kind net} {
     set x1 $C(x)
     set x2 [expr {$x1 + 0.36}]
     set d [expr {$kind eq "ptap" ? "psubdiff" : "nsubdiff"}]
-    rect $d $x1 -0.2 $x2 [expr {$C(h) + 0.2}]
-    rect ${d}cont [expr {$x1+0.1}] -0.1 [expr {$x2-0.1}] [expr {$C(h) + 0.1}]
-    rect m1 [expr {$x1+0.05}] $C(padS) [expr {$x2-0.05}] [expr {$C(h) + 0.15}]
+    set y0 $C(y0)
+    rect $d $x1 [expr {$y0 - 0.2}] $x2 [expr {$y0 + $C(h) + 0.2}]
+    rect ${d}cont [expr {$x1+0.1}] [expr {$y0 - 0.1}] [expr {$x2-0.1}] [expr {$y0 + $C(h) + 0.1}]
+    rect m1 [expr {$x1+0.05}] $C(padS) [expr {$x2-0.05}] [expr {$y0 + $C(h) + 0.15}]
     set xm [expr {($x1+$x2)/2}]
     via 1 $xm $C(padS)
     drop S $net $xm $C(padS)
@@ -196,10 +208,10 @@ proc ring {kind net x1 x2} {
     }
 }
 
-# an n-well over the row from x1 to x2 (pMOS and their n-tap)
-proc nwell {x1 x2} {
+# an n-well over the row from x1 to x2 (pMOS and their n-tap); thick-oxide pMOS want 0.62 um below
+proc nwell {x1 x2 {below 0.5}} {
     global C
-    rect nwell [expr {$x1 - 0.4}] -0.5 [expr {$x2 + 0.4}] [expr {$C(h) + 0.65}]
+    rect nwell [expr {$x1 - 0.4}] [expr {$C(y0) - $below}] [expr {$x2 + 0.4}] [expr {$C(y0) + $C(h) + 0.65}]
 }
 
 # an isolated p-well (the schematic's isolbox) over the row from x1 to x2: a deep n-well 1.9 um round
@@ -224,15 +236,24 @@ proc isowell {x1 x2 net {well vql} {substrate vss}} {
 
 # finishing
 
+# join a net's tracks on the given sides (S and N of the row, or of rows begun earlier) with Metal4 at
+# x, which also reaches y if given
+proc link {net x sides {y ""}} {
+    global C
+    set ys $y
+    foreach side $sides {
+        reach $side $net $x
+        via 3 $x $C(y,$side,$net)
+        lappend ys $C(y,$side,$net)
+    }
+    vwire m4 $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] 0.3
+}
+
 # paint every track, join nets across the row with Metal4 at the given x, label the ports
 proc cell_end {joins ports} {
     global C root
     foreach {net x} $joins {
-        reach S $net $x
-        reach N $net $x
-        via 3 $x $C(y,S,$net)
-        via 3 $x $C(y,N,$net)
-        vwire m4 $x $C(y,S,$net) $C(y,N,$net) 0.3
+        link $net $x {S N}
     }
     foreach key [array names C lane,*] {
         set spans {}
@@ -254,15 +275,20 @@ proc cell_end {joins ports} {
         if {$C(x2,$side,$net) - $C(x1,$side,$net) < 0.4} { set C(x2,$side,$net) [expr {$C(x1,$side,$net) + 0.4}] }
         rect m3 [expr {$C(x1,$side,$net) - 0.145}] [expr {$y - $hw}] [expr {$C(x2,$side,$net) + 0.145}] [expr {$y + $hw}]
     }
+    # ports, and the inner nets that the own extraction names
+    set named $ports
+    if {[info exists C(isolbox)]} {
+        foreach box $C(isolbox) { lappend named {*}[lrange $box 0 2] }
+    }
     set i 1
-    foreach net $ports {
-        set side [expr {[info exists C(x1,S,$net)] ? "S" : "N"}]
+    foreach net [lsort -unique $named] {
+        set keys [concat [array names C x1,S,$net] [array names C x1,N,$net] [lsort [array names C x1,*,$net]]]
+        lassign [split [lindex $keys 0] ,] - side
         set x [expr {$C(x1,$side,$net)}]
         set y $C(y,$side,$net)
         box values $x $y $x $y
         label $net c m3
-        port make $i
-        incr i
+        if {$net in $ports} { port make [expr {[lsearch $ports $net] + 1}] }
     }
     select top cell
     save $C(name)
@@ -391,3 +417,225 @@ isowell $x1 [expr {$C(x) - 0.6}] vqd
 skip 3.0
 tie ptap vss
 cell_end {set_mirror 8.6 reset_mirror 16.9 q 22.4 qb 23.2} {set reset q qb vqd vql vss}
+
+# more rows, capacitors, resistors
+
+# begin a row above the present one; the present row's tracks keep their places as sides S1 and N1
+# (S2 and N2 for the second row, and so on), so link can still reach them
+proc row_begin {h south north} {
+    global C
+    set top $C(padG)
+    foreach key [array names C y,N,*] {
+        set top [expr {max($top, $C($key) + $C(w,N,[lindex [split $key ,] 2]) / 2.0)}]
+    }
+    set k $C(row)
+    foreach key [array names C] {
+        lassign [split $key ,] kind side net
+        if {$side in {S N}} {
+            set C($kind,$side$k,$net) $C($key)
+            unset C($key)
+        }
+    }
+    incr C(row)
+    # the lowest track of the new row 1 um above the highest of the last
+    tracks 0.0 $h $south $north
+    set bottom 0.0
+    foreach key [array names C y,S,*] {
+        set bottom [expr {min($bottom, $C($key) - $C(w,S,[lindex [split $key ,] 2]) / 2.0)}]
+    }
+    tracks [expr {$top + 1.0 - $bottom}] $h $south $north
+}
+
+# a MIM capacitor of w by l um from the kit's generator, without guard ring, its Metal5 bottom plate's lower
+# left corner at (x, y); each plate comes down at its bottom edge to Metal4 at x, which link takes to the
+# net's tracks: {net x sides}. The top plate leaves on TopMetal1 and goes down through TopVia1 1 um clear
+# of the bottom plate; the bottom plate leaves on a Metal5 tab, its via4 1.2 um clear of the MIM (MIM.i).
+proc mim {name w l x y top bottom} {
+    box values $x $y $x $y
+    magic::gencell sg13g2::cap_cmim $name w $w l $l doports 0
+    lassign $top net xt sides
+    rect m6 [expr {$xt - 1.0}] [expr {$y + 1.0}] [expr {$xt + 1.0}] [expr {$y - 1.94}]
+    rect via5 [expr {$xt - 0.31}] [expr {$y - 1.62}] [expr {$xt + 0.31}] [expr {$y - 1.0}]
+    rect m5 [expr {$xt - 0.31}] [expr {$y - 2.4}] [expr {$xt + 0.31}] [expr {$y - 1.0}]
+    via 4 $xt [expr {$y - 2.2}]
+    link $net $xt $sides [expr {$y - 2.2}]
+    lassign $bottom net xb sides
+    rect m5 [expr {$xb - 0.31}] [expr {$y - 2.4}] [expr {$xb + 0.31}] $y
+    via 4 $xb [expr {$y - 2.2}]
+    link $net $xb $sides [expr {$y - 2.2}]
+}
+
+# n straight rhigh segments of w by l um from the kit's generator, standing left to right at 1.2 um pitch
+# (EXTB.b) from x with their bodies from y to y + l, joined head to head on Metal1 and Metal2 into one
+# series resistor; n is odd, so the chain runs from the bottom of the first to the top of the last.
+# Returns the centres of those two Metal2 pads.
+proc rchain {name w l n x y} {
+    for {set k 0} {$k < $n} {incr k} {
+        set xk [expr {$x + 1.2*$k}]
+        box values [expr {$xk - $w/2.0}] [expr {$y - 0.43}] [expr {$xk - $w/2.0}] [expr {$y - 0.43}]
+        magic::gencell sg13g2::rhigh $name$k w $w l $l bar 0 guard 0 doports 0
+        if {$k < $n - 1} {
+            set yb [expr {$k % 2 ? $y - 0.385 : $y + $l + 0.095}]
+            rect m1 [expr {$xk - 0.23}] $yb [expr {$xk + 1.43}] [expr {$yb + 0.29}]
+            rect m2 [expr {$xk - 0.18}] [expr {$yb - 0.04}] [expr {$xk + 1.38}] [expr {$yb + 0.33}]
+        }
+    }
+    return [list $x [expr {$y - 0.24}] [expr {$x + 1.2*($n - 1)}] [expr {$y + $l + 0.24}]]
+}
+
+# sense
+
+# three rows: the pass switch, its driver and the sense inverter at the bottom, the pump's ring oscillator
+# and clock drivers above it, and the pump switches with the vpass level loop under the capacitors
+cell_begin sense 2 {sense det anode pgate pgateb shift shiftb vss vpass holdb passb vdd} \
+    {sense pgate pgateb shift shiftb pass passb ctrls hold holdb vdd vss}
+skip 1.0
+set x1 $C(x)
+tie ntap vpass
+mos M13 sg13_hv_pmos 0.3 1 1 {D shift G shiftb S vpass}
+mos M12 sg13_hv_pmos 0.3 1 1 {D shiftb G shift S vpass}
+mos M14 sg13_hv_pmos 0.5 0.4 1 {D pgateb G shift S vpass}
+mos M16 sg13_hv_pmos 1.5 0.4 1 {D pgate G pgateb S vpass}
+nwell $x1 [expr {$C(x) - 0.6}] 0.62
+skip 3.0
+set x1 $C(x)
+mos M10 sg13_hv_nmos 1.5 0.45 1 {D shiftb G pass S vss}
+mos M11 sg13_hv_nmos 1.5 0.45 1 {D shift G passb S vss}
+mos M15 sg13_hv_nmos 0.3 0.45 1 {D pgateb G shift S vss}
+mos M17 sg13_hv_nmos 1 0.45 1 {D pgate G pgateb S vss}
+mos M1 sg13_hv_nmos 2 0.45 2 {D anode G pgate S sense}      ;# pass switch at the ring's edge, next to the sense node
+ring ptap vss $x1 [expr {$C(x) - 0.6}]
+skip 1.6
+tie ptap vss
+mos M22 sg13_lv_nmos 0.3 0.13 1 {D sense G hold S vss}
+mos M19 sg13_lv_nmos 0.15 1.5 1 {D sense G vdd S vss}
+mos M18 sg13_lv_nmos 0.3 1 1 {D sense G ctrls S vss}
+mos M20 sg13_lv_nmos 1 0.5 4 {D det G sense S vss}
+mos M25 sg13_lv_nmos 0.15 0.13 1 {D holdb G hold S vss}
+mos M9 sg13_lv_nmos 0.15 0.13 1 {D passb G pass S vss}
+skip 0.8
+set x1 $C(x)
+tie ntap vdd
+mos M21 sg13_lv_pmos 0.15 1 1 {D det G vss S vdd}
+mos M23 sg13_lv_pmos 0.5 0.13 1 {D det G holdb S vdd}
+mos M24 sg13_lv_pmos 0.3 0.13 1 {D holdb G hold S vdd}
+mos M8 sg13_lv_pmos 0.3 0.13 1 {D passb G pass S vdd}
+nwell $x1 [expr {$C(x) - 0.6}]
+foreach {net x} {shiftb 5.0 shift 7.6 pgateb 15.0 pgate 24.4 sense 33.0 passb 42.0 holdb 48.2} {
+    link $net $x {S N}
+}
+
+# ring oscillator and clock drivers, each inverter's pMOS beside its nMOS and the ring folded (1 5 2 4 3)
+# so that no stage reaches further than the next but one
+row_begin 1 {ring1 ring2 ring3 ring4 ring5 phase phaseb clka clkb vss vdd} {ring5 ring1 ring2 ring3 ring4 phase phaseb}
+tie ptap vss
+skip 0.2
+set x1 $C(x)
+tie ntap vdd
+mos M51 sg13_lv_pmos 1 0.13 1 {D clkb G phaseb S vdd}
+nwell $x1 [expr {$C(x) - 0.6}]
+skip 0.2
+mos M52 sg13_lv_nmos 0.5 0.13 1 {D clkb G phaseb S vss}
+mos M50 sg13_lv_nmos 0.5 0.13 1 {D clka G phase S vss}
+skip 0.2
+set x1 $C(x)
+tie ntap vdd
+mos M49 sg13_lv_pmos 1 0.13 1 {D clka G phase S vdd}
+mos M47 sg13_lv_pmos 0.3 0.13 1 {D phaseb G phase S vdd}
+nwell $x1 [expr {$C(x) - 0.6}]
+skip 0.2
+mos M48 sg13_lv_nmos 0.15 0.13 1 {D phaseb G phase S vss}
+mos M46 sg13_lv_nmos 0.15 0.13 1 {D phase G ring5 S vss}
+tie ptap vss
+skip 0.2
+set x1 $C(x)
+tie ntap vdd
+mos M45 sg13_lv_pmos 0.3 0.13 1 {D phase G ring5 S vdd}
+mos M35 sg13_lv_pmos 0.15 2 1 {D ring1 G ring5 S vdd}
+nwell $x1 [expr {$C(x) - 0.6}]
+skip 0.2
+mos M36 sg13_lv_nmos 0.15 2 1 {D ring1 G ring5 S vss}
+mos M44 sg13_lv_nmos 0.15 2 1 {D ring5 G ring4 S vss}
+skip 0.2
+set x1 $C(x)
+tie ntap vdd
+mos M43 sg13_lv_pmos 0.15 2 1 {D ring5 G ring4 S vdd}
+mos M37 sg13_lv_pmos 0.15 2 1 {D ring2 G ring1 S vdd}
+nwell $x1 [expr {$C(x) - 0.6}]
+skip 0.2
+mos M38 sg13_lv_nmos 0.15 2 1 {D ring2 G ring1 S vss}
+mos M42 sg13_lv_nmos 0.15 2 1 {D ring4 G ring3 S vss}
+tie ptap vss
+skip 0.2
+set x1 $C(x)
+tie ntap vdd
+mos M41 sg13_lv_pmos 0.15 2 1 {D ring4 G ring3 S vdd}
+mos M39 sg13_lv_pmos 0.15 2 1 {D ring3 G ring2 S vdd}
+nwell $x1 [expr {$C(x) - 0.6}]
+skip 0.2
+mos M40 sg13_lv_nmos 0.15 2 1 {D ring3 G ring2 S vss}
+tie ptap vss
+foreach {net x} {phaseb 7.0 phase 12.2 ring5 26.0 ring1 30.0 ring4 38.0 ring2 47.4 ring3 51.0} {
+    link $net $x {S N}
+}
+
+# pump switches, start-up charger and level loop
+row_begin 2 {vpass vdd copy vqd start topa topb vpre level nref vss} {topa topb vpass vss vpre level nref start vdd}
+skip 1.0
+set x1 $C(x)
+mos M6 sg13_hv_nmos 2 0.45 1 {D start G vdd S vqd}
+mos M4 sg13_hv_nmos 1 0.45 1 {D start G vpass S vdd}
+mos M3 sg13_hv_nmos 1 0.45 1 {D vqd G start S vpass}
+mos M2 sg13_hv_nmos 2 0.45 1 {D vpass G vpass S vdd}
+mos M28 sg13_hv_nmos 1 0.45 1 {D vpass G vpass S copy}      ;# replica copy beside the replica
+ring ptap vss $x1 [expr {$C(x) - 0.6}]
+skip 3.0
+set x1 $C(x)
+tie ntap vqd
+mos M5 sg13_hv_pmos 0.3 4 1 {D start G vpass S vqd}
+nwell $x1 [expr {$C(x) - 0.6}] 0.62
+skip 1.8
+set x1 $C(x)
+tie ntap vpass
+mos M33 sg13_hv_pmos 2 0.4 2 {D topa G topb S vpass}
+mos M34 sg13_hv_pmos 2 0.4 2 {D topb G topa S vpass}
+nwell $x1 [expr {$C(x) - 0.6}] 0.62
+skip 4.0
+set x1 $C(x)
+tie ptap vpre
+mos M31 sg13_hv_nmos 2 0.45 1 {D topa G topb S vpre}
+mos M32 sg13_hv_nmos 2 0.45 1 {D topb G topa S vpre}
+isowell $x1 [expr {$C(x) - 0.6}] vdd vpre vss
+skip 3.0
+set x1 $C(x)
+tie ntap vdd
+mos M30 sg13_lv_pmos 2 1 2 {D vpre G level S vdd}
+nwell $x1 [expr {$C(x) - 0.6}]
+skip 1.8
+set x1 $C(x)
+tie ntap copy                                                  ;# own n-well, body at copy
+mos M29 sg13_lv_pmos 2 1 1 {D level G level S copy}
+nwell $x1 [expr {$C(x) - 0.6}]
+skip 1.6
+tie ptap vss
+mos M27 sg13_lv_nmos 0.5 2 1 {D level G nref S vss}
+mos M26 sg13_lv_nmos 0.5 2 2 {D nref G nref S vss}
+
+# supplies and vpass through all three rows
+link vpass 53.0 {S1 S N}
+link vdd 44.6 {S1 N1 S2 S N}
+link vss 46.4 {S1 N1 S2 S N}
+
+# capacitors above the rows: flying capacitors over the clock drivers, reservoir, precharge and level
+set y 46.0
+mim C6 20 20 0.0 $y {topa 19.0 {N S}} {clka 9.8 S2}
+mim C7 20 20 22.2 $y {topb 31.0 {N S}} {clkb 23.0 S2}
+mim C1 20 20 44.4 $y {vpass 53.0 N} {vss 56.0 N}
+mim C5 7 7 66.6 $y {vpre 70.0 {N S}} {vss 72.0 N}
+mim C8 6 6 75.8 $y {level 79.0 {N S}} {vss 81.0 N}
+
+# reference resistor right of the rows, from vdd in the bottom row to nref
+lassign [rchain R2 0.5 40 5 66.0 -7.2] xa ya xb yb
+drop S1 vdd $xa $ya
+drop S nref $xb $yb
+cell_end {start 3.6 nref 59.0} {anode pass hold ctrls det vpass vqd vdd vss}

@@ -130,6 +130,55 @@ below the sense headroom of 99 mV at that corner.
 The jitter testbench (`benches/jitter.spice`, tt), which still starts from its operating point, gives 0.30 ps rms
 (580 uV rms over 1.93 V/ns), against 0.27 ps before.
 
+## Layout
+
+The cell is drawn by `layout/core.tcl` in three device rows, each with its own track channels, under a strip of
+the five MIM capacitors, and `layout/isolbox_marks.py` completes the GDS. The bottom row holds the vpass n-well of
+the pass gate driver, the thick-oxide ring with the pass switch M1 at its edge, and beside it the thin-oxide sense
+devices and the pass inverter. The middle row holds the ring oscillator and clock drivers, each pMOS beside its
+nMOS and the ring folded in the order 1, 5, 2, 4, 3, and the top row the charger, the replica pair, the pump
+switches, the isolated p-well of M31 and M32 and the level loop. R2 is five straight rhigh segments of 0.5u by 40u
+in series, standing to the right of the rows.
+
+The area (`sense.area_um2`) is 6261 um², 83.0 um by 75.4 um. M20 is drawn as four fingers of 1u, which LVS merges
+into the schematic's single 4u device. The 2 fF wire estimates on sense, det and pgate were removed from the
+schematic, so the schematic figures below differ slightly from those under Results, which still include them.
+
+The isolbox D1 stops both LVS and extraction in `signoff run signoff/sense.toml`, which passes DRC only. LVS,
+extraction and the row were therefore run with a scratch configuration whose schematic is the cell's netlist
+without D1 (`signoff run` of it with `-j 2`: DRC, LVS, extraction and the row all pass). The extracted netlist
+holds no junction of the deep n-well either.
+
+Sense testbench, sense_margin_v (V), extracted layout against the schematic from `signoff sim signoff/sense.toml
+sense --corner tt,ss_cold,ff_hot --at vq=1.5,2.5,3.3 --schematic`:
+
+| corner | vq (V) | extracted | schematic | detect_ns, extracted | detect_ns, schematic | ripple (mV), extracted | ripple (mV), schematic |
+|---|---|---|---|---|---|---|---|
+| tt | 1.5 | 0.761 | 0.764 | 0.573 | 0.513 | 25.9 | 12.2 |
+| tt | 2.5 | 0.793 | 0.791 | 0.309 | 0.280 | 25.6 | 12.2 |
+| tt | 3.3 | 0.812 | 0.811 | 0.238 | 0.217 | 25.3 | 12.1 |
+| ss_cold | 1.5 | 0.593 | 0.597 | 0.661 | 0.590 | 19.9 | 10.6 |
+| ss_cold | 2.5 | 0.619 | 0.622 | 0.336 | 0.305 | 18.4 | 10.5 |
+| ss_cold | 3.3 | 0.638 | 0.640 | 0.255 | 0.232 | 18.6 | 9.9 |
+| ff_hot | 1.5 | 0.954 | 0.952 | 0.491 | 0.443 | 35.5 | 19.6 |
+| ff_hot | 2.5 | 0.988 | 0.984 | 0.284 | 0.258 | 35.6 | 19.7 |
+| ff_hot | 3.3 | 1.009 | 1.004 | 0.224 | 0.204 | 35.5 | 19.6 |
+
+The limit is 0.2 V. The trip point rises by 10 to 20 mV in the extracted cell, and vpass settles 1 to 9 mV lower.
+
+The ring oscillator carries 4 to 5 fF of wiring on each node, about as much as its gate load, and runs at 37 MHz
+at tt and 30 MHz at ss_cold in a scratch deck with the extracted cell alone (pass on, vq = 1.5 V), against 61 MHz on
+the schematic at tt. The pump therefore delivers less, which doubles the ripple above and slows the start-up. The
+train testbench at vq = 1.5 V, extracted cell (scratch configuration with sense_train) against the schematic
+(`signoff sim signoff/bhiqa.toml sense_train --corner tt,ss_cold --at vq=1.5 --schematic`):
+
+| corner | netlist | train_margin_v (V) | idle ripple (mV) | lowest vpass (V) | idle power (uW) | start-up, together (ns) | vdd first (ns) | vq first (ns) | overshoot (mV) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | extracted | 0.415 | 33.1 | 1.894 | 16.0 | 82 | 83 | 80 | 14.1 |
+| tt | schematic | 0.427 | 15.5 | 1.976 | 12.7 | 63 | 64 | 57 | 4.9 |
+| ss_cold | extracted | 0.362 | 27.5 | 1.824 | 9.3 | 149 | 150 | 133 | 13.3 |
+| ss_cold | schematic | 0.370 | 14.5 | 1.910 | 7.6 | 100 | 109 | 93 | 6.4 |
+
 ## Design failures
 
 **Slow detection.** The first cut (input 1u/0.5u, pass switch 2u) took 0.39 ns at tt, of which 0.22 ns passed
@@ -193,6 +242,22 @@ from vpass into vqd. At ss_cold vpass stayed near 1.6 V until vq came up. M6 was
 through the 0.5 pF diode lifted the anode to 5 to 7 V before the reset nMOS could hold it. The benches ramp the
 diode bias over 100 ns, and the anode then stays below 0.73 V (ss_cold).
 
+**Ring oscillator wiring in the layout.** In the first floorplan the five nMOS and the five pMOS of the ring stood
+in two groups about 25 um apart, and each ring node carried about 20 fF of tracks. The extracted ring ran below
+35 MHz at tt, the vpass ripple in the sense testbench was 50 to 195 mV, and at ss_cold with vq = 1.5 V vpass had
+reached only 1.60 V at 250 ns, where the margin fell to 0.424 V. Each inverter's pMOS now stands beside its nMOS and
+the ring is folded, which leaves 4 to 5 fF on each node.
+
+**Gate bar over narrow fingers.** A single finger narrower than 0.3 um (the 0.15u devices) has its diffusion widened
+round the contacts, and the gate bar that the generator draws with conn_gates passed 0.145 um above the source and
+drain metal (M1.b). `mos` leaves the bar off for such a finger.
+
+**rhigh in the GDS.** Magic writes rhigh without nSD and EXTBlock, and LVS then finds no rhigh in the layout.
+`layout/isolbox_marks.py` copies the pSD of each rhigh cell onto both layers, as the kit's PCell draws them. At 1
+um pitch the copied EXTBlock of neighbouring segments was 0.14 um apart (EXTB.b, 0.31 um), so the segments stand at
+1.2 um. The Metal2 pads of the joined heads were below the Metal2 minimum area (M2.d) until the heads were joined
+on Metal2 as well.
+
 ## Open items
 
 The ripple on vpass doubled with the smaller reservoir and the stronger precharge: 12 mV at tt and 20 mV at ff_hot
@@ -205,6 +270,10 @@ than the previous one at tt. A slower ring with larger flying capacitors saves a
 
 The jitter testbench still starts from its operating point, where the pump cannot run. At vq = 2.5 V the charger
 M3 holds vpass near its level there, and the first pump cycles lift it by up to 0.3 V for about 30 ns.
+
+The extracted ring runs at about 60% of the schematic's frequency (see Layout), which doubles the vpass ripple,
+raises the idle power by about 25% and lengthens the start-up by 30 to 50%. Shorter ring devices would restore the
+frequency. The whole channel has not been simulated with the drawn cell yet.
 
 `tools/device_stress.py` on sense_train at ff_hot and vq = 3.3 V reports 1.43 V gate-source on the pMOS of the ring
 oscillator (M35 to M44), above the 1.32 V rating. This was not examined yet. It also reports 1.56 V on the clock
