@@ -275,12 +275,9 @@ proc cell_end {joins ports} {
         if {$C(x2,$side,$net) - $C(x1,$side,$net) < 0.4} { set C(x2,$side,$net) [expr {$C(x1,$side,$net) + 0.4}] }
         rect m3 [expr {$C(x1,$side,$net) - 0.145}] [expr {$y - $hw}] [expr {$C(x2,$side,$net) + 0.145}] [expr {$y + $hw}]
     }
-    # ports, and the inner nets that the own extraction names
+    # every net is labelled on a track, so an extraction keeps the schematic's names; ports in order
     set named $ports
-    if {[info exists C(isolbox)]} {
-        foreach box $C(isolbox) { lappend named {*}[lrange $box 0 2] }
-    }
-    set i 1
+    foreach key [array names C x1,*] { lappend named [lindex [split $key ,] 2] }
     foreach net [lsort -unique $named] {
         set keys [concat [array names C x1,S,$net] [array names C x1,N,$net] [lsort [array names C x1,*,$net]]]
         lassign [split [lindex $keys 0] ,] - side
