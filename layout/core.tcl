@@ -311,8 +311,20 @@ proc extract_own {ports} {
     set out [open $root/build/own/$name.spice w]
     puts $out "* $name: Magic's flat extraction of the drawn cell, with its isolated p-wells"
     puts $out ".subckt $name $ports"
-    foreach line [split [read $in] \n] {
+    set lines [split [read $in] \n]
+    # a resistor's body is a net of its own that only capacitors touch; it would leave the DC
+    # solution singular, so those capacitors are dropped
+    set nodes $ports
+    foreach line $lines {
+        if {[string match {X*} $line]} {
+            foreach word [lrange $line 1 end] {
+                if {[string first = $word] < 0} { lappend nodes $word }
+            }
+        }
+    }
+    foreach line $lines {
         if {[regexp {^\*|^\.end|^$} $line]} { continue }
+        if {[string match {C*} $line] && ([lindex $line 1] ni $nodes || [lindex $line 2] ni $nodes)} { continue }
         puts $out $line
     }
     set i 1
