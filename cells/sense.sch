@@ -65,23 +65,24 @@ C {lab_pin.sym} 20 -60 0 1 {name=l37 lab=passb}
 C {lab_pin.sym} -20 -30 0 0 {name=l38 lab=pass}
 C {lab_pin.sym} 20 0 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 20 -30 0 1 {name=l40 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 450 -30 0 0 {name=M10 l=0.45u w=1.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 450 -30 0 0 {name=M10 l=0.45u w=3u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 470 -60 0 1 {name=l41 lab=shiftb}
 C {lab_pin.sym} 430 -30 0 0 {name=l42 lab=pass}
 C {lab_pin.sym} 470 0 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} 470 -30 0 1 {name=l44 lab=vss}
-T {wins over M12 at ss_cold} 560 -35 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 -30 0 0 {name=M11 l=0.45u w=1.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {two fingers: wins over M12 at ss_cold} 560 -35 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 -30 0 0 {name=M11 l=0.45u w=3u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -60 0 1 {name=l45 lab=shift}
 C {lab_pin.sym} 880 -30 0 0 {name=l46 lab=passb}
 C {lab_pin.sym} 920 0 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 920 -30 0 1 {name=l48 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 450 -130 0 0 {name=M12 l=1u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 450 -130 0 0 {name=M12 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 470 -160 0 1 {name=l49 lab=vpass}
 C {lab_pin.sym} 430 -130 0 0 {name=l50 lab=shift}
 C {lab_pin.sym} 470 -100 0 1 {name=l51 lab=shiftb}
 C {lab_pin.sym} 470 -130 0 1 {name=l52 lab=vpass}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 -130 0 0 {name=M13 l=1u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 -130 0 0 {name=M13 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {lifts shift and its wiring within 1 ns} 1010 -135 0 0 0.2 0.2 {}
 C {lab_pin.sym} 920 -160 0 1 {name=l53 lab=vpass}
 C {lab_pin.sym} 880 -130 0 0 {name=l54 lab=shiftb}
 C {lab_pin.sym} 920 -100 0 1 {name=l55 lab=shift}
@@ -91,7 +92,7 @@ C {lab_pin.sym} 1370 -160 0 1 {name=l57 lab=vpass}
 C {lab_pin.sym} 1330 -130 0 0 {name=l58 lab=shift}
 C {lab_pin.sym} 1370 -100 0 1 {name=l59 lab=pgateb}
 C {lab_pin.sym} 1370 -130 0 1 {name=l60 lab=vpass}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1350 -30 0 0 {name=M15 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1350 -30 0 0 {name=M15 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1370 -60 0 1 {name=l61 lab=pgateb}
 C {lab_pin.sym} 1330 -30 0 0 {name=l62 lab=shift}
 C {lab_pin.sym} 1370 0 0 1 {name=l63 lab=vss}

@@ -501,16 +501,16 @@ cell_begin sense 2 {sense det anode pgate pgateb shift shiftb vss vpass holdb pa
 skip 1.0
 set x1 $C(x)
 tie ntap vpass
-mos M13 sg13_hv_pmos 0.3 1 1 {D shift G shiftb S vpass}
-mos M12 sg13_hv_pmos 0.3 1 1 {D shiftb G shift S vpass}
+mos M13 sg13_hv_pmos 1 0.45 1 {D shift G shiftb S vpass}
+mos M12 sg13_hv_pmos 1 0.45 1 {D shiftb G shift S vpass}
 mos M14 sg13_hv_pmos 0.5 0.4 1 {D pgateb G shift S vpass}
 mos M16 sg13_hv_pmos 1.5 0.4 1 {D pgate G pgateb S vpass}
 nwell $x1 [expr {$C(x) - 0.6}] 0.62
 skip 3.0
 set x1 $C(x)
-mos M10 sg13_hv_nmos 1.5 0.45 1 {D shiftb G pass S vss}
-mos M11 sg13_hv_nmos 1.5 0.45 1 {D shift G passb S vss}
-mos M15 sg13_hv_nmos 0.3 0.45 1 {D pgateb G shift S vss}
+mos M10 sg13_hv_nmos 1.5 0.45 2 {D shiftb G pass S vss}
+mos M11 sg13_hv_nmos 1.5 0.45 2 {D shift G passb S vss}
+mos M15 sg13_hv_nmos 1 0.45 1 {D pgateb G shift S vss}
 mos M17 sg13_hv_nmos 1 0.45 1 {D pgate G pgateb S vss}
 mos M1 sg13_hv_nmos 2 0.45 2 {D anode G pgate S sense}      ;# pass switch at the ring's edge, next to the sense node
 ring ptap vss $x1 [expr {$C(x) - 0.6}]

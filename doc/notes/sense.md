@@ -133,7 +133,7 @@ The jitter testbench (`benches/jitter.spice`, tt), which still starts from its o
 ## Layout
 
 The cell is drawn by `layout/core.tcl` in three device rows, each with its own track channels, under a strip of
-the five MIM capacitors, and `layout/isolbox_marks.py` completes the GDS. The bottom row holds the vpass n-well of
+the five MIM capacitors, and `layout/rhigh_layers.py` completes the rhigh layers of the GDS. The bottom row holds the vpass n-well of
 the pass gate driver, the thick-oxide ring with the pass switch M1 at its edge, and beside it the thin-oxide sense
 devices and the pass inverter. The middle row holds the ring oscillator and clock drivers, each pMOS beside its
 nMOS and the ring folded in the order 1, 5, 2, 4, 3, and the top row the charger, the replica pair, the pump
@@ -144,10 +144,11 @@ The area (`sense.area_um2`) is 6261 um², 83.0 um by 75.4 um. M20 is drawn as fo
 into the schematic's single 4u device. The 2 fF wire estimates on sense, det and pgate were removed from the
 schematic, so the schematic figures below differ slightly from those under Results, which still include them.
 
-The isolbox D1 stops both LVS and extraction in `signoff run signoff/sense.toml`, which passes DRC only. LVS,
-extraction and the row were therefore run with a scratch configuration whose schematic is the cell's netlist
-without D1 (`signoff run` of it with `-j 2`: DRC, LVS, extraction and the row all pass). The extracted netlist
-holds no junction of the deep n-well either.
+signoff's LVS stops at the isolbox D1, so the cell is simulated from its own extraction (`build/own/sense.spice`,
+Magic's flat extraction with the drawn deep n-well added as an isolbox of 7.62 um by 6.1 um, the size the schematic
+now carries). The pex check of `signoff run signoff/sense.toml` compares that netlist with the schematic and
+passes. The capacitors of the rhigh bodies, which touch no device, are left out of it, because they made the
+start-up testbench's operating point singular.
 
 Sense testbench, sense_margin_v (V), extracted layout against the schematic from `signoff sim signoff/sense.toml
 sense --corner tt,ss_cold,ff_hot --at vq=1.5,2.5,3.3 --schematic`:
@@ -180,6 +181,14 @@ train testbench at vq = 1.5 V, extracted cell (scratch configuration with sense_
 | ss_cold | schematic | 0.370 | 14.5 | 1.910 | 7.6 | 100 | 109 | 93 | 6.4 |
 
 ## Design failures
+
+**Pass gate translator after extraction.** With the drawn cell in the channel, a photon at the armed instant was
+counted 2.5 ns late at every corner (arm_shift 2496 to 2616 ps, `signoff run signoff/bhiqa.toml --only spec`). The
+pass gate rose about 4 ns after pass: the 0.3u/1u cross-coupled pMOS M12 and M13 needed 3 ns to lift shift against
+its 12 fF of wiring, and the 0.3u M15 another 2 ns to pull pgateb down, while the clamp is released 1.8 ns after
+pass. Widening M12, M13 and M15 to 1u (l 1u) left 0.79 to 1.13 ns. With M12 and M13 at 1u/0.45u the nMOS M10 and
+M11 (1.5u, gate at vdd) no longer flipped the translator at ss_cold. M10 and M11 were doubled to two fingers of
+1.5u. arm_shift is then 12 to 67 ps at the three corners (`signoff sim signoff/bhiqa.toml arm_photon`).
 
 **Slow detection.** The first cut (input 1u/0.5u, pass switch 2u) took 0.39 ns at tt, of which 0.22 ns passed
 between the sense node crossing the trip point and det crossing vdd/2. The input was widened to 4u/0.5u and the
@@ -253,7 +262,7 @@ round the contacts, and the gate bar that the generator draws with conn_gates pa
 drain metal (M1.b). `mos` leaves the bar off for such a finger.
 
 **rhigh in the GDS.** Magic writes rhigh without nSD and EXTBlock, and LVS then finds no rhigh in the layout.
-`layout/isolbox_marks.py` copies the pSD of each rhigh cell onto both layers, as the kit's PCell draws them. At 1
+`layout/rhigh_layers.py` copies the pSD of each rhigh cell onto both layers, as the kit's PCell draws them. At 1
 um pitch the copied EXTBlock of neighbouring segments was 0.14 um apart (EXTB.b, 0.31 um), so the segments stand at
 1.2 um. The Metal2 pads of the joined heads were below the Metal2 minimum area (M2.d) until the heads were joined
 on Metal2 as well.
