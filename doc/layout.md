@@ -32,15 +32,20 @@ The ring sizes follow the kit's DRC deck (nmosi.b asks 1.24 um of nBuLay round t
 so the script draws its own. A p-well is painted inside the ring because Magic joins the nMOS bodies to the p-tap
 only through it.
 
-Tracks are 0.24 um wide at 0.55 um pitch. The anode and vq straps of rdrv and qdrv are 1 um wide, and each drop
-into a strap gets two via2 cuts.
+Tracks are 0.24 um wide at 0.55 um pitch, and two nets whose spans lie apart may share a lane. The anode and vq
+straps of rdrv and qdrv are 1 um wide, and each drop into a strap gets two via2 cuts. Every net is labelled on one
+of its tracks, so an extraction keeps the schematic's net names. A cell too long for one row (sense) takes further
+rows above the first, each with its own channels, joined on Metal4, and its MIM capacitors stand in a strip above
+them. The rhigh resistor of sense is drawn as straight segments in series. Magic writes rhigh without its nSD and
+EXTBlock layers, which `layout/rhigh_layers.py` copies from its pSD into the GDS after the script.
 
 ## Isolated p-wells and LVS
 
 Magic extracts no isolbox, and signoff's LVS stops at the schematic's isolbox with "neither a defined subcircuit
 nor a device of the kit", so it compares nothing for a cell that holds one. Such a cell is simulated from its own
 extraction, `build/own/CELL.spice`: Magic's flat extraction of the drawn cell with capacitance, plus one isolbox
-for each deep n-well as drawn. The script writes it after the GDS. The configuration names it as the cell's
+for each deep n-well as drawn. The script writes it after the GDS. Capacitors on nets that touch no device (the
+bodies of the rhigh segments) are left out, because they leave the DC solution singular. The configuration names it as the cell's
 `extracted` netlist, and signoff's pex check then compares it with the schematic, device by device and net by
 net, before it is simulated. A gate moved to the wrong net in that file made the pex check fail (run by hand on
 qdrv). The lvs item of each such cell stays open in `signoff/pending` with a `tool:` reason. The schematic's
@@ -52,6 +57,8 @@ isolbox carries the drawn size of the deep n-well.
 |---|---|---|---|---|---|---|
 | rdrv | 550 | discharge of 0.65 pF to 50 mV (ns) | 1.01 | 1.82 | 0.72 | at most 2.5 |
 | qdrv | 784 | input to anode at 90% of vq, 0.7 pF from ground (ns) | 1.67 | 3.74 | 1.00 | at most 4.0 |
+| lvlshift | 605 | low output above vql after each switch (V) | 0.014 | 0.020 | 0.015 | at most 0.1 |
+| sense | 6261 | sense margin, worst of vq 1.5, 2.5 and 3.3 V (V) | 0.765 | 0.593 | 0.954 | at least 0.2 |
 
 Areas are the bounding boxes of the drawn cells, and the row figures come from the extracted netlists, both from
 `signoff run signoff/CELL.toml`.
