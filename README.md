@@ -43,7 +43,8 @@ not depend on vq.
 
 The subcircuit is `.subckt bhiqa anode vq vqd vql vdd vss gate range ctrls ctrlq ctrlr count` in
 `spice/bhiqa.spice`. The leaf cells are xschem schematics in `cells/`, and the testbenches are ngspice decks in
-`benches/`. The channel logic and its latches are described in `doc/notes/channel.md`, and each block has a note
+`benches/`. The drawn core (sense, lvlshift, qdrv and rdrv so far) is laid out by one Magic script,
+`layout/core.tcl`, described with its picture in `doc/layout.md`. The channel logic and its latches are described in `doc/notes/channel.md`, and each block has a note
 of its own in `doc/notes/`.
 
 ## Results
@@ -100,18 +101,21 @@ the PSP model was not checked separately. The largest voltages across each devic
 ## Use
 
     make typ      # the channel at tt: dead time, quench edge, count delay, and doc/channel_cycle.png
-    make check    # what CI runs: netlists, pytest, signoff run on every configuration, the pending list
+    make layout   # the drawn core: build/gds/CELL.gds, and build/own/CELL.spice for cells with an isolated p-well
+    make drc      # likewise lvs and pex: that check of each drawn cell's configuration
+    make check    # what CI runs: netlists, layout, pytest, signoff run on every configuration, the pending list
 
 `make corners` and `make holdoff` run the channel and the hold-off bench at the three corners.
 `python3 tools/device_stress.py RUN_FOLDER` reruns a sign-off run folder with every node saved and lists the largest
-voltage between the terminals of each MOS. The targets
-`layout`, `drc`, `lvs`, `pex`, `datasheet` and `long` stop with a message until those parts exist.
+voltage between the terminals of each MOS. `make doc/core.png` redraws the layout picture. The targets `datasheet` and `long` stop with a message until those
+parts exist.
 
 ## Tools
 
-The project needs xschem (netlists), ngspice (simulation), the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with
-numpy, scipy, matplotlib and pytest, and the sign-off command `signoff`, which judges every configuration in
-`signoff/`: `bhiqa.toml` against the locked limits in `signoff/bhiqa.limits.toml`, and `crossings.toml`, the block
-and gate benches at the crossings of the operating range. `.ci/run` installs the Python packages and
+The project needs xschem (netlists), ngspice (simulation), Magic (layout and extraction), the IHP SG13G2 PDK under
+`$PDK_ROOT`, Python 3 with numpy, scipy, matplotlib, pytest and the klayout module, and the sign-off command
+`signoff`, which judges every configuration in `signoff/`: `bhiqa.toml` against the locked limits in
+`signoff/bhiqa.limits.toml`, `crossings.toml`, the block and gate benches at the crossings of the operating range,
+and one configuration of kind analog for each drawn cell (DRC, LVS, extraction and one row on that cell). `.ci/run` installs the Python packages and
 calls `make check`. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that everything that failed is listed in `signoff/pending`, which `make check` prints.
