@@ -3,8 +3,8 @@
 The three locked corners hold vq at 2.5 V and move process, supply and temperature together. The crossings below
 move them apart: ss at 85 C and 1.08 V (ss_hot_low), ff at -20 C and 1.32 V (ff_cold_high), ff at 85 C and 1.08 V
 (ff_hot_low), ss at -20 C and 1.08 V with bcs passives (ss_cold_bcs), and ff at 85 C and 1.32 V with wcs passives
-(ff_hot_wcs). `signoff/crossings.toml` runs the block benches and the gate bench there in CI. All figures are from
-the schematic with estimated wire loads.
+(ff_hot_wcs). `signoff/crossings.toml` runs the block benches and the gate bench there in CI. The channel table
+is from the schematic with estimated wire loads, before the core was drawn.
 
 ## Channel
 
@@ -21,19 +21,18 @@ outside CI, with vq = 2.5 V.
 
 ## Blocks
 
-From `signoff run signoff/crossings.toml`, worst over vq 1.5, 2.5 and 3.3 V where the bench runs at each.
+From `signoff run signoff/crossings.toml` with the drawn sense, lvlshift, qdrv and rdrv as extracted and the other
+cells as schematics, worst over vq 1.5, 2.5 and 3.3 V where the bench runs at each.
 
 | crossing | sense_margin_v | sense_headroom_v | lvlshift floor_margin_v | hlshift mismatch | hlshift low_min_v | discharge_ns | reset_min_ns | reset_max_ns | short_min_ns | long_min_ns |
 |---|---|---|---|---|---|---|---|---|---|---|
-| ss_hot_low | 0.695 | 0.073 | 0.061 | 0 | -0.071 | 1.91 | 2.19 | 15.68 | 5.84 | 25.25 |
-| ff_cold_high | 0.852 | 0.121 | 0.048 | 0 | -0.091 | 0.55 | 0.89 | 6.36 | 2.39 | 10.83 |
-| ff_hot_low | 0.744 | 0.099 | 0.049 | 0 | -0.067 | 1.15 | 1.37 | 9.90 | 3.58 | 16.24 |
-| ss_cold_bcs | 0.607 | 0.067 | 0.058 | 0 | -0.073 | 1.73 | 1.93 | 12.77 | 5.07 | 21.32 |
-| ff_hot_wcs | 0.933 | 0.125 | 0.042 | 0 | -0.093 | 0.69 | 1.06 | 8.02 | 2.86 | 13.17 |
+| ss_hot_low | 0.682 | 0.065 | 0.065 | 0 | -0.071 | 2.00 | 2.19 | 15.68 | 5.84 | 25.25 |
+| ff_cold_high | 0.863 | 0.096 | 0.066 | 0 | -0.091 | 0.57 | 0.89 | 6.36 | 2.39 | 10.83 |
+| ff_hot_low | 0.746 | 0.088 | 0.067 | 0 | -0.068 | 1.19 | 1.37 | 9.90 | 3.58 | 16.24 |
+| ss_cold_bcs | 0.601 | 0.053 | 0.053 | 0 | -0.073 | 1.82 | 1.93 | 12.77 | 5.07 | 21.32 |
+| ff_hot_wcs | 0.933 | 0.114 | 0.063 | 0 | -0.093 | 0.72 | 1.06 | 8.02 | 2.86 | 13.17 |
 
-The sense rows come from a rerun of the sense bench alone after its operating point was changed to the plain one
-(its supplies start at 0 V), because the power-up transient of the configuration failed to converge in 3 of its 15
-runs. The shortest reset exceeds the anode discharge at every crossing,
+The shortest reset exceeds the anode discharge at every crossing,
 by 0.28 ns at ss_hot_low, where both are longest.
 
 ## First channel at the crossings
