@@ -33,7 +33,7 @@ cells as schematics, worst over vq 1.5, 2.5 and 3.3 V where the bench runs at ea
 | ff_hot_wcs | 0.933 | 0.114 | 0.063 | 0 | -0.093 | 0.72 | 1.06 | 8.02 | 2.86 | 13.17 |
 
 The shortest reset exceeds the anode discharge at every crossing,
-by 0.28 ns at ss_hot_low, where both are longest.
+by 0.19 ns at ss_hot_low, where both are longest.
 
 ## First channel at the crossings
 
