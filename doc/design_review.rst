@@ -8,8 +8,8 @@ reset by handshake with hlshift, a direct detection path, a delayed Gate reset o
 is reported off) was read by one reviewer who had only the specification, the plan and the change, which found
 R4 to R9. The table keeps each finding with the fix taken and the run that covers it. Figures are from the
 schematic with estimated wire loads (``signoff sim signoff/bhiqa.toml BENCH --corner tt,ss_cold,ff_hot``, and
-``signoff sim signoff/crossings.toml BENCH`` for the crossings), and no extracted layout exists yet. A finding
-whose run fails is marked open.
+``signoff sim signoff/crossings.toml BENCH`` for the crossings), except for L1 to L4, which come from drawing the
+core and name their runs. A finding whose run fails is marked open.
 
 .. list-table::
    :header-rows: 1
@@ -221,3 +221,35 @@ whose run fails is marked open.
      - medium
      - L2's set waits for the reset driver's off report instead of !Q3.
      - ``gate`` window rising during a reset, vq_charge of the channel: 0.82 to 0.88. Met.
+   * - L1
+     - With the drawn sense cell in the channel, a photon at the armed instant was counted 2.5 ns late at every
+       corner (arm_shift 2496 to 2616 ps). The pass gate rose about 4 ns after pass, because the weak
+       cross-coupled pMOS of the pass gate translator lifted its 12 fF of wiring slowly, while the clamp is
+       released 1.8 ns after pass.
+     - high
+     - M12 and M13 at 1u/0.45u, M15 at 1u, and M10 and M11 at two fingers of 1.5u, so the translator still flips at
+       ss_cold.
+     - ``arm_photon`` with the drawn sense, lvlshift, qdrv and rdrv: 12 to 67 ps (``signoff sim
+       signoff/bhiqa.toml arm_photon --corner tt,ss_cold,ff_hot``). Met.
+   * - L2
+     - The start-up bench's power-up operating point became singular with the drawn sense cell: the bodies of the
+       rhigh segments were nets that only capacitors touched.
+     - medium
+     - The own extraction leaves out capacitors on nets that touch no device, and the start-up bench, whose
+       supplies start at 0 V, takes the plain operating point.
+     - ``startup`` at tt, ss_cold and ff_hot: 0 faults. Met.
+   * - L3
+     - hlshift as first drawn in two rows missed its block row (quench gate to qoff 1.92 ns at ss_cold against
+       1.0 ns) and, with its extracted netlist in the hlshift bench, reported a 1 ns quench late at ss_cold. Its
+       nets carry 10 to 28 fF of wiring against the 2 fF the schematic assumed.
+     - high
+     - Not fixed: the cell stays a schematic with its wire estimates in the channel until a redraw with local
+       wiring and a resize meet the row.
+     - Open, listed in ``signoff/pending`` (layout, analog-configurations).
+   * - L4
+     - signoff's LVS stops at the schematic's isolbox and compares nothing for qdrv, lvlshift and sense.
+     - medium
+     - Each such cell is simulated from its own extraction (Magic's, plus the drawn deep n-well as an isolbox),
+       which signoff's pex check compares with the schematic device by device. A gate moved to the wrong net in
+       that netlist made the check fail.
+     - ``signoff run signoff/CELL.toml``: pex passes for qdrv, lvlshift and sense; lvs open with a ``tool:`` row.

@@ -122,10 +122,11 @@ idle time and is the slower one.
 vq is 2.5 V in every run, and the limit is 0.1 V. The low output is highest at the end of a pulse, while the
 active mirror still drives, and falls to 2 mV above vql once the input is released. The schematic figures are from
 `signoff sim signoff/lvlshift.toml lvlshift_block --corner tt,ss_cold,ff_hot --schematic`. Magic does not extract
-the isolbox, so signoff neither extracts this cell nor compares it with the schematic. The extracted figures are
-from Magic's netlist of the drawn cell, written by `signoff extract` on a copy of the schematic without D1, with D1
-added back and given to the configuration as the cell's `extracted` netlist. The same copy of the schematic matches
-the layout in LVS (10 devices, 7 ports).
+the isolbox, so the cell is simulated from its own extraction (`build/own/lvlshift.spice`, Magic's netlist of the
+drawn cell with D1 added at the drawn size of its deep n-well, 7.1 um by 12.1 um), which the pex check of
+`signoff run signoff/lvlshift.toml` compares with the schematic. The extracted figures above were made with an
+earlier netlist from `signoff extract` on a copy of the schematic without D1. The own extraction gives 0.014, 0.020
+and 0.015 V at tt, ss_cold and ff_hot.
 
 ## Design failures
 

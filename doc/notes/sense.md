@@ -282,7 +282,7 @@ M3 holds vpass near its level there, and the first pump cycles lift it by up to 
 
 The extracted ring runs at about 60% of the schematic's frequency (see Layout), which doubles the vpass ripple,
 raises the idle power by about 25% and lengthens the start-up by 30 to 50%. Shorter ring devices would restore the
-frequency. The whole channel has not been simulated with the drawn cell yet.
+frequency. The channel rows are simulated with the drawn cell (see the README for their figures).
 
 `tools/device_stress.py` on sense_train at ff_hot and vq = 3.3 V reports 1.43 V gate-source on the pMOS of the ring
 oscillator (M35 to M44), above the 1.32 V rating. This was not examined yet. It also reports 1.56 V on the clock
