@@ -49,7 +49,7 @@ of its own in `doc/notes/`.
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads (no layout is drawn yet), simulated by
+The table below comes from the schematic with estimated wire loads, before any cell was drawn, simulated by
 `signoff run signoff/bhiqa.toml` with ControlS at 0.6 V, vq at 2.5 V and the bench diode of `benches/spad.spice`
 (0.5 pF, excess bias vq - 0.5 V, so 2.0 V at 2.5 V). The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C)
 and ff_hot (1.32 V, 85 C). Every run starts from a 400 ns power-up transient (supplies ramped over 100 ns, Gate
@@ -91,8 +91,12 @@ high), because the vpass pump's ring oscillator has no stable DC operating point
 `signoff run signoff/crossings.toml` runs the block benches and the gate bench at five crossings of the
 specification's ranges (ss at 85 C and 1.08 V, ff at -20 C and 1.32 V, ff at 85 C and 1.08 V, ss at -20 C with bcs
 passives, ff at 85 C and 1.32 V with wcs passives), and `doc/crossings.md` tables those runs with the channel and
-function benches there. The dead-time and quench-edge rows of the specification are judged on the extracted core,
-which is not drawn yet, so these two figures stand on the schematic only. The jitter figure is an estimate: ngspice
+function benches there. The dead-time and quench-edge rows of the specification are judged on the extracted core.
+Four of its five cells are drawn (sense, lvlshift, qdrv and rdrv, see `doc/layout.md`), and with their extracted
+netlists in the channel (`signoff run signoff/bhiqa.toml --only spec` at commit cc2a5e6, hlshift still a
+schematic) the worst figures at ss_cold are a dead time of 14.45 ns, a quench edge of 2.02 ns, onset to quench
+gate 1.12 ns and Gate to armed 8.14 ns. Every other row was met in that run except arm_shift (2.5 ns), which the
+resized pass gate translator of sense brings to 12 to 67 ps (`signoff sim signoff/bhiqa.toml arm_photon`). The jitter figure is an estimate: ngspice
 has no periodic noise analysis, so the deck divides the integrated noise of the sense node at the trip point (559 uV
 rms from 1 kHz to 100 GHz) by the slope of that node (2.06 V/ns), and the noise of the thick-oxide pass switch in
 the PSP model was not checked separately. The largest voltages across each device at ff_hot and vq = 3.3 V are in
