@@ -56,7 +56,7 @@ isolbox carries the drawn size of the deep n-well.
 | cell | area (um2) | block row | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|---|---|
 | rdrv | 550 | discharge of 0.65 pF to 50 mV (ns) | 1.01 | 1.82 | 0.72 | at most 2.5 |
-| qdrv | 784 | input to anode at 90% of vq, 0.7 pF from ground (ns) | 1.66 | 3.72 | 0.99 | at most 4.0 |
+| qdrv | 706 | input to anode at 90% of vq, 0.7 pF from ground (ns) | 1.66 | 3.72 | 0.99 | at most 4.0 |
 | lvlshift | 605 | low output above vql after each switch (V) | 0.014 | 0.020 | 0.015 | at most 0.1 |
 | sense | 6261 | sense margin, worst of vq 1.5, 2.5 and 3.3 V (V) | 0.765 | 0.593 | 0.954 | at least 0.2 |
 

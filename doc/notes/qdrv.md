@@ -56,7 +56,7 @@ rest.
 
 The quench pMOS (16 fingers of 5 um) stands at the anode end of the row in its own n-tap ring at vq, with 1 um
 anode and vq straps. The three inverter pMOS share an n-well at vqd, and their nMOS sit in one isolated p-well at
-vql. The cell is 784 um2. Its block bench drives the whole swing of 0.7 pF from ground, which in the channel the
+vql. The cell is 706 um2. Its block bench drives the whole swing of 0.7 pF from ground, which in the channel the
 avalanche mostly makes. Input to anode at 90% of vq takes 1.66, 3.72 and 0.99 ns at tt, ss_cold and ff_hot on the
 extracted cell (3.50 ns at ss_cold on the schematic), from `signoff sim signoff/qdrv.toml qdrv`. The last inverter
 stands next to the quench pMOS and the quench gate shares a lane with the anode strap, which took the quench gate's
