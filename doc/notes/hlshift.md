@@ -37,10 +37,10 @@ draws no static current. The off side is the mirror image, gated by `on_report` 
 | M5 to M10, C3, C4 | 0.3 um, 0.15 um, 2 um square cap_cmim | pulse length, minimum-length gates so that delay1 stays above vql |
 | M19, M22 | 1.5 um lv pMOS | switch the hv source fast; 2 um took `on_sense` to -0.104 V at ff_hot |
 | M20, M23 | 0.5 um lv nMOS | turn the hv pMOS off at the end of the pulse |
-| M21, M24 | sg13_hv_pmos 7 um / 0.4 um | pulse current into the diode, switched at the source so that no gate edge reaches the diode node |
+| M21, M24 | sg13_hv_pmos 7 um / 0.4 um, drawn as 4 fingers | pulse current into the diode, switched at the source so that no gate edge reaches the diode node |
 | M25, M26 | sg13_hv_pmos 0.3 um / 1.6 um | level feeds, 0.49 uA at ss_cold to 2.1 uA at ff_cold_high |
 | M27, M29 | 0.5 um | diodes, keep the sensed node below 1 V |
-| M28, M30 | 2 um | mirrors, the feed alone beats the latch pull-up |
+| M28, M30 | 2 um, drawn as 4 fingers | mirrors, the feed alone beats the latch pull-up |
 | M31, M32 | 0.5 um | empty the other diode node and hold it at vss while the hv pMOS turns on |
 | M33, M36 | 0.15 um / 2 um, gate at vss | weak pull-up, on the vdd side so that its channel charge does not reach the latch node |
 | M34, M37 | 0.15 um | latch switches |
@@ -80,6 +80,13 @@ The off delay is taken from mid-swing, not from vqd - 0.1 vdd, so it includes th
 high trip point of M1 and M2. `hlshift_mismatch` (at most 0) and `hlshift_floor` (low_min_v at least -0.1 V) are
 judged at vq = 1.5, 2.5 and 3.3 V in `signoff/bhiqa.toml` and `signoff/crossings.toml`.
 
+`benches/hlshift_block.spice` measures the translator alone for its block row in `signoff/hlshift.toml`. A
+source with 100 ps edges, referred to vql, drives `in` through an sg13g2_inv_1 and an sg13g2_inv_2 between vqd
+and vql, and qoff is loaded by two kit inverter inputs on vdd. The quench turns on at 5 ns and off at 15 ns. The
+deck prints on_delay_ns and off_delay_ns, from `in` at mid-swing to qoff at vdd/2, and delay_ns, the larger of
+the two, which the row hlshift_delay holds to at most 1.0 ns, the non-overlap budget of the path from Eq through the
+quench turning off and qoff to the L3 set.
+
 ## Results
 
 Schematic, `signoff sim signoff/bhiqa.toml hlshift --corner tt,ss_cold,ff_hot --at vq=1.5,2.5,3.3`. Each cell
@@ -110,8 +117,47 @@ and 3.3 V.
 | high_over_v | 0.080 V | 0.083 V | 0.063 V | 0.101 V | 0.083 V |
 | current from vqd | 0.53 uA | 2.08 to 2.10 uA | 0.88 to 0.89 uA | 0.49 to 0.50 uA | 1.73 to 1.74 uA |
 
+The two tables above were run while the schematic still carried 2 fF wire estimates on `on_sense` and
+`off_sense`. The drawn layout replaces them, and without them the same bhiqa runs give the figures below. The
+floor now misses -0.1 V at ff_hot, and `hlshift_floor` in `signoff/bhiqa.toml` fails there on the schematic.
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| on delay | 0.45 to 0.46 ns | 0.81 to 0.84 ns | 0.31 to 0.32 ns |
+| off delay | 0.39 to 0.40 ns | 0.69 to 0.72 ns | 0.27 to 0.28 ns |
+| mismatch | 0 | 0 | 0 |
+| low_min_v | -0.083 to -0.085 V | -0.078 to -0.082 V | -0.112 to -0.114 V |
+| low_over_v | 0.094 to 0.095 V | 0.103 to 0.106 V | 0.078 to 0.081 V |
+| high_min_v | -0.070 V | -0.093 V | -0.056 to -0.058 V |
+| high_over_v | 0.077 to 0.078 V | 0.100 V | 0.084 V |
+| current from vqd, quench off or on | 1.06 to 1.07 uA | 0.49 to 0.50 uA | 1.73 to 1.74 uA |
+
 In the whole channel, `signoff sim signoff/bhiqa.toml gate --corner ff_hot` (schematic) gives gate_to_armed_ns =
 3.37 ns and gated_counts = 0, and count_width = 1.56 ns.
+
+## Layout
+
+The cell is drawn by `layout/core.tcl` in two rows of kit devices on Metal3 tracks, 68.2 um by 39.1 um
+(hlshift.area_um2 = 2668.8). The upper row holds the high side, with the two MIM capacitors over its gate tracks:
+the hv switches and feeds at its left end, above the sense diodes, then the lv pMOS at vqd and, across a 4 um gap,
+the lv nMOS in one isolated p-well at vql, each pMOS facing its nMOS mirrored about the gap with the input pair
+innermost, the delay chain next and the on and off paths side by side. The lower row holds the off kick pMOS, the
+low-side nMOS (sense diodes beside their mirrors, with M31 and M32 between them) and the on kick and latch pMOS,
+and `on_sense` and `off_sense` cross between the rows on Metal4.
+
+Block row hlshift_delay (at most 1.0 ns), from `benches/hlshift_block.spice`:
+
+| corner | schematic | extracted |
+|---|---|---|
+| tt | 0.44 ns | 1.08 ns |
+| ss_cold | 0.81 ns | 1.92 ns |
+| ff_hot | 0.31 ns | 0.72 ns |
+
+The schematic figures are from `signoff sim signoff/hlshift.toml hlshift_block --corner tt,ss_cold,ff_hot
+--schematic`. `signoff run signoff/hlshift.toml` passes DRC and stops at LVS and extraction on the isolbox, so the
+extracted figures are from the same configuration with the isolbox line taken out of the schematic netlist (LVS
+matched, Magic extraction with capacitance only). The extracted on and off delays are 0.99 and 1.08 ns at tt,
+1.84 and 1.92 ns at ss_cold and 0.66 and 0.72 ns at ff_hot.
 
 ## Design failures
 
@@ -150,8 +196,51 @@ source, its channel charge still takes the sense node down as it turns on, -0.10
 switch and 0.3 um empty devices. A 1.5 um source switch and 0.5 um empty devices, which hold the node near vss from
 the feed level on the other diode, bring it to -0.096 V.
 
+The first floorplan placed the isolated p-well, the lv pMOS and the hv devices in that order along one row, with
+the tracks in netlist order. The high-side nets ran the width of the row, `on_state` and `off_state` ran side by
+side, and the extracted block row was 2.72 ns at ss_cold, with `on_state` coupled to -0.28 V at tt as `off_state`
+fell. Mirroring the lv pairs about the well gap, putting the hv devices over the sense diodes and keeping nets that
+switch against each other a track apart brought it to 1.80 ns at ss_cold.
+
+The delay nets then carried 26 to 36 fF, three to five times their 7.5 fF MIM loads, because the delay pairs sat at
+the outer ends and the MIMs at the far corner. The pulses grew to several times their design length, and in the
+hlshift bench the on pulse of the 1 ns quench outlasted the quench, so M32 held `off_sense` down and the off report
+never came. With the delay chain next to the input pair and the MIMs over the gate tracks beside the gap the delay
+nets carry 20 to 23 fF, which still stretches the pulses too far at ss_cold, and the block row is 1.92 ns there.
+
+Most nets of the drawn cell carry 10 to 28 fF of wiring, against the 2 fF allowed on the sense nodes before. In the
+extracted netlist of an intermediate floorplan (block row 1.96 ns at ss_cold), setting the wiring of one net at a
+time to zero at ss_cold showed that the 3.6 fF on `on_kick` alone cost 0.34 ns of the on delay, because M41 is
+driven by the diode node at 0.5 to 0.8 V, and that the wiring of `on_state`, `on_sense`, `off_sense`, `quench_off`
+and `off_pulse` cost 0.24 to 0.52 ns each on one edge or the other. The block row needs the critical path and the
+delay chain sized for this load.
+
+M21, M24, M28 and M30 are drawn as 4 fingers. With ng = 4 on the mirrors in the schematic as well, their smaller
+drains left the p1 power-up case short of its report at 115 ns at ss_cold, vq = 1.5 V (qoff at 0.53 V), and took
+low_min_v to -0.106 V there. The schematic keeps all four as single devices (ng = 1), and LVS merges the drawn
+fingers.
+
+The long pull-ups M33 and M36 (0.15 um / 2 um, one finger) failed M1.b at first: the generator's gate bar, drawn to
+join the fingers, reaches within 0.145 um of the drain contact. They are drawn without the bar (conn_gates 0).
+The hv pMOS generator draws its own n-well 0.12 um below the row's, which left NW.b notches between the hv devices;
+a strip of n-well fills them. LU.a and LU.b needed a tie in the middle of the long pMOS and nMOS groups.
+
 ## Open points
 
-The on report at ss_cold is 0.86 to 0.90 ns, above the 0.8 ns aim. High_over_v at ss_cold is 0.101 V, on
-`on_pulse`, where the rising quench_on couples through the NAND before it pulls the node down. low_min_v at ff_hot
-(-0.096 V) and low_over_v at ss_cold (0.097 V) keep little margin.
+The drawn cell misses its block row after extraction (1.08 ns at tt, 1.92 ns at ss_cold, limit 1.0 ns). With the
+extracted translator and quench driver in `benches/hlshift.spice` (a scratch configuration of hlshift and qdrv,
+both without their isolbox lines, vq = 2.5 V), mismatch is 1 at tt (p3 still reports the quench off at 115 ns),
+2002 at ss_cold (the report of the 1 ns quench stays on until the next edge) and 0 at ff_hot, and low_min_v is
+-0.105, -0.108 and -0.102 V. The critical path (input pair, pulse NANDs, kick NANDs, qoff buffer), the delay chain
+and the feeds need resizing for 10 to 28 fF of wiring per node, or the cell needs local wiring between neighbouring
+devices in place of the shared tracks.
+
+Without the former wire estimates the schematic floor at ff_hot is -0.112 to -0.114 V, below the -0.1 V of
+`hlshift_floor`. The drawn sense nodes carry 12 to 15 fF, and the extracted floor above is -0.102 V at ff_hot.
+
+Gating M25 by `delay2` and M26 by `delay3` would let each feed take over as its pulse ends and take the hv gates
+off `quench_on` and `quench_off`. It was tried only together with ng = 4 on the mirrors, whose runs failed, and
+has not been judged on its own.
+
+High_over_v at ss_cold is 0.100 V, on `on_pulse`, where the rising quench_on couples through the NAND before it
+pulls the node down. low_over_v at ss_cold (0.103 to 0.106 V) keeps little margin.
