@@ -2,7 +2,7 @@ export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := sense lvlshift hlshift qdrv rdrv holdoff rdelay srlatch
-DRAWN := rdrv qdrv lvlshift sense
+DRAWN := rdrv qdrv lvlshift sense hlshift
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/bhiqa.toml

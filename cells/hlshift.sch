@@ -11,54 +11,54 @@ C {iopin.sym} -600 -80 0 0 {name=p4 lab=vql}
 C {iopin.sym} -600 -40 0 0 {name=p5 lab=vpass}
 C {iopin.sym} -600 0 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -600 40 0 0 {name=p7 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=M1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=M1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -230 0 1 {name=l1 lab=vqd}
 C {lab_pin.sym} -20 -200 0 0 {name=l2 lab=in}
 C {lab_pin.sym} 20 -170 0 1 {name=l3 lab=quench_on}
 C {lab_pin.sym} 20 -200 0 1 {name=l4 lab=vqd}
-T {high trip, off only with in near vqd} 60 -220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 -200 0 0 {name=M2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {high trip, off only with in near vqd; 3 um for 12 fF of drawn quench_on} 60 -220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 -200 0 0 {name=M2 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 -230 0 1 {name=l5 lab=quench_on}
 C {lab_pin.sym} 480 -200 0 0 {name=l6 lab=in}
 C {lab_pin.sym} 520 -170 0 1 {name=l7 lab=vql}
 C {lab_pin.sym} 520 -200 0 1 {name=l8 lab=vql}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -200 0 0 {name=M3 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -200 0 0 {name=M3 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -230 0 1 {name=l9 lab=vqd}
 C {lab_pin.sym} 980 -200 0 0 {name=l10 lab=quench_on}
 C {lab_pin.sym} 1020 -170 0 1 {name=l11 lab=quench_off}
 C {lab_pin.sym} 1020 -200 0 1 {name=l12 lab=vqd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -200 0 0 {name=M4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -200 0 0 {name=M4 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 -230 0 1 {name=l13 lab=quench_off}
 C {lab_pin.sym} 1480 -200 0 0 {name=l14 lab=quench_on}
 C {lab_pin.sym} 1520 -170 0 1 {name=l15 lab=vql}
 C {lab_pin.sym} 1520 -200 0 1 {name=l16 lab=vql}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -200 0 0 {name=M5 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -200 0 0 {name=M5 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 -230 0 1 {name=l17 lab=vqd}
 C {lab_pin.sym} 1980 -200 0 0 {name=l18 lab=quench_off}
 C {lab_pin.sym} 2020 -170 0 1 {name=l19 lab=delay1}
 C {lab_pin.sym} 2020 -200 0 1 {name=l20 lab=vqd}
-T {with C3 and C4 sets the pulse length} 2060 -220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2500 -200 0 0 {name=M6 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {with C3 and C4 sets the pulse length; 0.9 um against 15 to 17 fF of drawn delay nets} 2060 -220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 -200 0 0 {name=M6 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2520 -230 0 1 {name=l21 lab=delay1}
 C {lab_pin.sym} 2480 -200 0 0 {name=l22 lab=quench_off}
 C {lab_pin.sym} 2520 -170 0 1 {name=l23 lab=vql}
 C {lab_pin.sym} 2520 -200 0 1 {name=l24 lab=vql}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -200 0 0 {name=M7 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -200 0 0 {name=M7 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3020 -230 0 1 {name=l25 lab=vqd}
 C {lab_pin.sym} 2980 -200 0 0 {name=l26 lab=delay1}
 C {lab_pin.sym} 3020 -170 0 1 {name=l27 lab=delay2}
 C {lab_pin.sym} 3020 -200 0 1 {name=l28 lab=vqd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3500 -200 0 0 {name=M8 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3500 -200 0 0 {name=M8 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3520 -230 0 1 {name=l29 lab=delay2}
 C {lab_pin.sym} 3480 -200 0 0 {name=l30 lab=delay1}
 C {lab_pin.sym} 3520 -170 0 1 {name=l31 lab=vql}
 C {lab_pin.sym} 3520 -200 0 1 {name=l32 lab=vql}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4000 -200 0 0 {name=M9 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4000 -200 0 0 {name=M9 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4020 -230 0 1 {name=l33 lab=vqd}
 C {lab_pin.sym} 3980 -200 0 0 {name=l34 lab=delay2}
 C {lab_pin.sym} 4020 -170 0 1 {name=l35 lab=delay3}
 C {lab_pin.sym} 4020 -200 0 1 {name=l36 lab=vqd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4500 -200 0 0 {name=M10 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4500 -200 0 0 {name=M10 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4520 -230 0 1 {name=l37 lab=delay3}
 C {lab_pin.sym} 4480 -200 0 0 {name=l38 lab=delay2}
 C {lab_pin.sym} 4520 -170 0 1 {name=l39 lab=vql}
@@ -75,18 +75,18 @@ C {lab_pin.sym} 1020 30 0 1 {name=l45 lab=vqd}
 C {lab_pin.sym} 980 60 0 0 {name=l46 lab=quench_on}
 C {lab_pin.sym} 1020 90 0 1 {name=l47 lab=on_pulse}
 C {lab_pin.sym} 1020 60 0 1 {name=l48 lab=vqd}
-T {low while in has just fallen} 1060 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 60 0 0 {name=M12 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {low while in has just fallen; 1.2 um and 1.5 um stacks for 6 to 12 fF of drawn pulse net} 1060 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 60 0 0 {name=M12 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 30 0 1 {name=l49 lab=vqd}
 C {lab_pin.sym} 1480 60 0 0 {name=l50 lab=delay2}
 C {lab_pin.sym} 1520 90 0 1 {name=l51 lab=on_pulse}
 C {lab_pin.sym} 1520 60 0 1 {name=l52 lab=vqd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 60 0 0 {name=M13 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 60 0 0 {name=M13 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 30 0 1 {name=l53 lab=on_pulse}
 C {lab_pin.sym} 1980 60 0 0 {name=l54 lab=quench_on}
 C {lab_pin.sym} 2020 90 0 1 {name=l55 lab=on_stack}
 C {lab_pin.sym} 2020 60 0 1 {name=l56 lab=vql}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2500 60 0 0 {name=M14 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 60 0 0 {name=M14 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2520 30 0 1 {name=l57 lab=on_stack}
 C {lab_pin.sym} 2480 60 0 0 {name=l58 lab=delay2}
 C {lab_pin.sym} 2520 90 0 1 {name=l59 lab=vql}
@@ -97,39 +97,39 @@ C {lab_pin.sym} 2980 60 0 0 {name=l62 lab=quench_off}
 C {lab_pin.sym} 3020 90 0 1 {name=l63 lab=off_pulse}
 C {lab_pin.sym} 3020 60 0 1 {name=l64 lab=vqd}
 T {low while in has just risen} 3060 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3500 60 0 0 {name=M16 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3500 60 0 0 {name=M16 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3520 30 0 1 {name=l65 lab=vqd}
 C {lab_pin.sym} 3480 60 0 0 {name=l66 lab=delay3}
 C {lab_pin.sym} 3520 90 0 1 {name=l67 lab=off_pulse}
 C {lab_pin.sym} 3520 60 0 1 {name=l68 lab=vqd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4000 60 0 0 {name=M17 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4000 60 0 0 {name=M17 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4020 30 0 1 {name=l69 lab=off_pulse}
 C {lab_pin.sym} 3980 60 0 0 {name=l70 lab=quench_off}
 C {lab_pin.sym} 4020 90 0 1 {name=l71 lab=off_stack}
 C {lab_pin.sym} 4020 60 0 1 {name=l72 lab=vql}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4500 60 0 0 {name=M18 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4500 60 0 0 {name=M18 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4520 30 0 1 {name=l73 lab=off_stack}
 C {lab_pin.sym} 4480 60 0 0 {name=l74 lab=delay3}
 C {lab_pin.sym} 4520 90 0 1 {name=l75 lab=vql}
 C {lab_pin.sym} 4520 60 0 1 {name=l76 lab=vql}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 320 0 0 {name=M19 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 320 0 0 {name=M19 l=0.13u w=4.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 290 0 1 {name=l77 lab=vqd}
 C {lab_pin.sym} -20 320 0 0 {name=l78 lab=on_pulse}
 C {lab_pin.sym} 20 350 0 1 {name=l79 lab=on_source}
 C {lab_pin.sym} 20 320 0 1 {name=l80 lab=vqd}
-T {drives the source of M21} 60 300 0 0 0.2 0.2 {}
+T {drives the source of M21; 4.5 um for its 14 um and 11 fF of drawn source} 60 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 320 0 0 {name=M20 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 290 0 1 {name=l81 lab=on_source}
 C {lab_pin.sym} 480 320 0 0 {name=l82 lab=on_pulse}
 C {lab_pin.sym} 520 350 0 1 {name=l83 lab=vql}
 C {lab_pin.sym} 520 320 0 1 {name=l84 lab=vql}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 320 0 0 {name=M21 l=0.4u w=7u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 320 0 0 {name=M21 l=0.4u w=14u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 290 0 1 {name=l85 lab=on_source}
 C {lab_pin.sym} 980 320 0 0 {name=l86 lab=vql}
 C {lab_pin.sym} 1020 350 0 1 {name=l87 lab=on_sense}
 C {lab_pin.sym} 1020 320 0 1 {name=l88 lab=vqd}
-T {switched at the source, no gate edge on on_sense} 1060 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 320 0 0 {name=M22 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {switched at the source, no gate edge on on_sense; 14 um for 12 fF of drawn sense node} 1060 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 320 0 0 {name=M22 l=0.13u w=4.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 290 0 1 {name=l89 lab=vqd}
 C {lab_pin.sym} 1480 320 0 0 {name=l90 lab=off_pulse}
 C {lab_pin.sym} 1520 350 0 1 {name=l91 lab=off_source}
@@ -139,7 +139,7 @@ C {lab_pin.sym} 2020 290 0 1 {name=l93 lab=off_source}
 C {lab_pin.sym} 1980 320 0 0 {name=l94 lab=off_pulse}
 C {lab_pin.sym} 2020 350 0 1 {name=l95 lab=vql}
 C {lab_pin.sym} 2020 320 0 1 {name=l96 lab=vql}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2500 320 0 0 {name=M24 l=0.4u w=7u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2500 320 0 0 {name=M24 l=0.4u w=14u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2520 290 0 1 {name=l97 lab=off_source}
 C {lab_pin.sym} 2480 320 0 0 {name=l98 lab=vql}
 C {lab_pin.sym} 2520 350 0 1 {name=l99 lab=off_sense}
@@ -174,7 +174,7 @@ C {lab_pin.sym} 20 550 0 1 {name=l117 lab=off_sense}
 C {lab_pin.sym} -20 580 0 0 {name=l118 lab=off_sense}
 C {lab_pin.sym} 20 610 0 1 {name=l119 lab=vss}
 C {lab_pin.sym} 20 580 0 1 {name=l120 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 580 0 0 {name=M30 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 580 0 0 {name=M30 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 550 0 1 {name=l121 lab=on_state}
 C {lab_pin.sym} 480 580 0 0 {name=l122 lab=off_sense}
 C {lab_pin.sym} 520 610 0 1 {name=l123 lab=vss}
@@ -221,34 +221,34 @@ C {lab_pin.sym} 4520 550 0 1 {name=l153 lab=on_state}
 C {lab_pin.sym} 4480 580 0 0 {name=l154 lab=off_state}
 C {lab_pin.sym} 4520 610 0 1 {name=l155 lab=vss}
 C {lab_pin.sym} 4520 580 0 1 {name=l156 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 840 0 0 {name=M39 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 840 0 0 {name=M39 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 810 0 1 {name=l157 lab=vdd}
 C {lab_pin.sym} -20 840 0 0 {name=l158 lab=on_sense}
 C {lab_pin.sym} 20 870 0 1 {name=l159 lab=on_kick}
 C {lab_pin.sym} 20 840 0 1 {name=l160 lab=vdd}
-T {kick while on_sense is high and qoff not yet low} 60 820 0 0 0.2 0.2 {}
+T {kick while on_sense is high and qoff not yet low; nMOS 1.5 um and pMOS 0.15 um, so it trips at the diode level of 0.5 to 0.8 V} 60 820 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 840 0 0 {name=M40 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 810 0 1 {name=l161 lab=vdd}
 C {lab_pin.sym} 480 840 0 0 {name=l162 lab=qoff}
 C {lab_pin.sym} 520 870 0 1 {name=l163 lab=on_kick}
 C {lab_pin.sym} 520 840 0 1 {name=l164 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 840 0 0 {name=M41 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 840 0 0 {name=M41 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 810 0 1 {name=l165 lab=on_kick}
 C {lab_pin.sym} 980 840 0 0 {name=l166 lab=on_sense}
 C {lab_pin.sym} 1020 870 0 1 {name=l167 lab=on_kick_stack}
 C {lab_pin.sym} 1020 840 0 1 {name=l168 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 840 0 0 {name=M42 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 840 0 0 {name=M42 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 810 0 1 {name=l169 lab=on_kick_stack}
 C {lab_pin.sym} 1480 840 0 0 {name=l170 lab=qoff}
 C {lab_pin.sym} 1520 870 0 1 {name=l171 lab=vss}
 C {lab_pin.sym} 1520 840 0 1 {name=l172 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 840 0 0 {name=M43 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 840 0 0 {name=M43 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 810 0 1 {name=l173 lab=vdd}
 C {lab_pin.sym} 1980 840 0 0 {name=l174 lab=on_kick}
 C {lab_pin.sym} 2020 870 0 1 {name=l175 lab=on_state}
 C {lab_pin.sym} 2020 840 0 1 {name=l176 lab=vdd}
-T {kick} 2060 820 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2500 840 0 0 {name=M44 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {kick, 3 um for 15 fF of drawn on_state} 2060 820 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2500 840 0 0 {name=M44 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2520 810 0 1 {name=l177 lab=vdd}
 C {lab_pin.sym} 2480 840 0 0 {name=l178 lab=off_sense}
 C {lab_pin.sym} 2520 870 0 1 {name=l179 lab=off_kick}
@@ -259,28 +259,28 @@ C {lab_pin.sym} 3020 810 0 1 {name=l181 lab=vdd}
 C {lab_pin.sym} 2980 840 0 0 {name=l182 lab=on_report}
 C {lab_pin.sym} 3020 870 0 1 {name=l183 lab=off_kick}
 C {lab_pin.sym} 3020 840 0 1 {name=l184 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3500 840 0 0 {name=M46 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3500 840 0 0 {name=M46 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3520 810 0 1 {name=l185 lab=off_kick}
 C {lab_pin.sym} 3480 840 0 0 {name=l186 lab=off_sense}
 C {lab_pin.sym} 3520 870 0 1 {name=l187 lab=off_kick_stack}
 C {lab_pin.sym} 3520 840 0 1 {name=l188 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4000 840 0 0 {name=M47 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4000 840 0 0 {name=M47 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4020 810 0 1 {name=l189 lab=off_kick_stack}
 C {lab_pin.sym} 3980 840 0 0 {name=l190 lab=on_report}
 C {lab_pin.sym} 4020 870 0 1 {name=l191 lab=vss}
 C {lab_pin.sym} 4020 840 0 1 {name=l192 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4500 840 0 0 {name=M48 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4500 840 0 0 {name=M48 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4520 810 0 1 {name=l193 lab=vdd}
 C {lab_pin.sym} 4480 840 0 0 {name=l194 lab=off_kick}
 C {lab_pin.sym} 4520 870 0 1 {name=l195 lab=off_state}
 C {lab_pin.sym} 4520 840 0 1 {name=l196 lab=vdd}
-T {kick} 4560 820 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1100 0 0 {name=M49 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {kick, 2 um for 27 fF of drawn off_state} 4560 820 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1100 0 0 {name=M49 l=0.13u w=1.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1070 0 1 {name=l197 lab=vdd}
 C {lab_pin.sym} -20 1100 0 0 {name=l198 lab=on_state}
 C {lab_pin.sym} 20 1130 0 1 {name=l199 lab=qoff}
 C {lab_pin.sym} 20 1100 0 1 {name=l200 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 1100 0 0 {name=M50 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 1100 0 0 {name=M50 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 1070 0 1 {name=l201 lab=qoff}
 C {lab_pin.sym} 480 1100 0 0 {name=l202 lab=on_state}
 C {lab_pin.sym} 520 1130 0 1 {name=l203 lab=vss}
@@ -295,16 +295,11 @@ C {lab_pin.sym} 1520 1070 0 1 {name=l209 lab=on_report}
 C {lab_pin.sym} 1480 1100 0 0 {name=l210 lab=off_state}
 C {lab_pin.sym} 1520 1130 0 1 {name=l211 lab=vss}
 C {lab_pin.sym} 1520 1100 0 1 {name=l212 lab=vss}
-C {sg13g2_pr/isolbox.sym} 0 1360 0 0 {name=D1 model=isolbox w=10u l=10u spiceprefix=X}
+C {sg13g2_pr/isolbox.sym} 0 1360 0 0 {name=D1 model=isolbox w=16.97u l=5.6u spiceprefix=X}
 C {lab_pin.sym} 0 1300 0 1 {name=l213 lab=vql}
 C {lab_pin.sym} 0 1360 0 1 {name=l214 lab=vqd}
 C {lab_pin.sym} 0 1420 0 1 {name=l215 lab=vss}
 T {isolated p-well, lv nMOS bodies at vql} 60 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 500 1360 0 0 {name=C1 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 500 1330 0 1 {name=l216 lab=on_sense}
-C {lab_pin.sym} 500 1390 0 1 {name=l217 lab=vss}
-T {wire} 560 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1000 1360 0 0 {name=C2 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1000 1330 0 1 {name=l218 lab=off_sense}
-C {lab_pin.sym} 1000 1390 0 1 {name=l219 lab=vss}
-T {wire} 1060 1340 0 0 0.2 0.2 {}
+T {2.4 um and M4 1.2 um drive 15 fF of drawn quench_off} 1060 -220 0 0 0.2 0.2 {}
+T {3 um mirror for 15 fF of drawn on_state} 560 560 0 0 0.2 0.2 {}
+T {qoff buffer, 1.8 um and 0.9 um for 9 fF of drawn qoff and two gate loads} 60 1080 0 0 0.2 0.2 {}

@@ -648,3 +648,158 @@ lassign [rchain R2 0.5 40 5 66.0 -7.2] xa ya xb yb
 drop S1 vdd $xa $ya
 drop S nref $xb $yb
 cell_end {start 3.6 nref 59.0} {anode pass hold ctrls det vpass vqd vdd vss}
+
+# hlshift
+
+# high-to-low translator in two rows, the off path on the left and the on path on the right. The low row holds
+# the low side: kick, latch and report devices outside, the hv switches and feeds in two wells at vqd, and the
+# sense diodes and mirrors between them. The high row holds the lv pairs above them, the off path's pMOS left
+# of the isolated p-well and the on path's right, each pair mirrored about its well gap.
+# Devices of one kind stand closer than the default gap. A lane written - stays empty, so that no two switching
+# tracks run side by side, because their coupling at the 0.55 um pitch outweighs the gates they drive.
+set pmos_gap -0.3
+set nmos_gap 0.3
+cell_begin hlshift 1.75 {on_kick/on_sense/off_sense/off_kick/on_report/on_pull - \
+    on_state/off_kick_stack/off_pull/off_source - qoff/on_source - on_kick_stack - off_state - vss vdd vqd} \
+    {on_kick/on_sense/off_kick/quench_on - off_sense/on_state/quench_off - qoff/on_report - off_state - vql/vss}
+skip 0.6
+tie ptap vss
+mos M52 sg13_lv_nmos 0.15 0.13 1 {D on_report G off_state S vss} $nmos_gap
+skip 0.8
+set x1 $C(x)
+tie ntap vdd
+set xM51 $C(x)
+mos M51 sg13_lv_pmos 0.3 0.13 1 {D on_report G off_state S vdd} $pmos_gap
+mos M45 sg13_lv_pmos 0.3 0.13 1 {D off_kick G on_report S vdd} $pmos_gap
+mos M48 sg13_lv_pmos 1 0.13 2 {D off_state G off_kick S vdd} $pmos_gap
+mos M44 sg13_lv_pmos 0.15 0.13 1 {D off_kick G off_sense S vdd}
+nwell $x1 [expr {$C(x) - 0.6}]
+skip 0.8
+mos M47 sg13_lv_nmos 1 0.13 1 {D off_kick_stack G on_report S vss} $nmos_gap
+set xM46 $C(x)
+mos M46 sg13_lv_nmos 1 0.13 1 {D off_kick G off_sense S off_kick_stack}
+tie ptap vss
+skip 1.0
+set x1 $C(x)
+tie ntap vqd
+set xM26 $C(x)
+mos M26 sg13_hv_pmos 0.3 1.6 1 {D off_sense G quench_on S vqd}
+set xM24 $C(x)
+mos M24 sg13_hv_pmos 1.75 0.4 8 {D off_sense G vql S off_source}
+nwell $x1 [expr {$C(x) - 0.6}] 0.62
+skip 1.2
+set xcore $C(x)
+set xM29 $C(x)
+mos M29 sg13_lv_nmos 0.5 0.13 1 {D off_sense G off_sense S vss} $nmos_gap
+mos M32 sg13_lv_nmos 0.5 0.13 1 {D off_sense G on_sense S vss} $nmos_gap
+mos M31 sg13_lv_nmos 0.5 0.13 1 {D on_sense G off_sense S vss}
+tie ptap vss
+set xM28 $C(x)
+mos M28 sg13_lv_nmos 1 0.13 2 {D off_state G on_sense S vss} $nmos_gap
+set xM27 $C(x)
+mos M27 sg13_lv_nmos 0.5 0.13 1 {D on_sense G on_sense S vss} $nmos_gap
+mos M30 sg13_lv_nmos 1.5 0.13 2 {D on_state G off_sense S vss}
+skip 1.2
+set x1 $C(x)
+set xM25 $C(x)
+mos M25 sg13_hv_pmos 0.3 1.6 1 {D on_sense G quench_off S vqd}
+set xM21 $C(x)
+mos M21 sg13_hv_pmos 1.75 0.4 8 {D on_sense G vql S on_source}
+tie ntap vqd
+nwell $x1 [expr {$C(x) - 0.6}] 0.62
+skip 1.0
+tie ptap vss
+mos M35 sg13_lv_nmos 0.3 0.13 1 {D off_state G on_state S vss} $nmos_gap
+mos M38 sg13_lv_nmos 0.3 0.13 1 {D on_state G off_state S vss} $nmos_gap
+set xM50 $C(x)
+mos M50 sg13_lv_nmos 0.9 0.13 1 {D qoff G on_state S vss} $nmos_gap
+mos M42 sg13_lv_nmos 1 0.13 1 {D on_kick_stack G qoff S vss} $nmos_gap
+mos M41 sg13_lv_nmos 1.5 0.13 1 {D on_kick G on_sense S on_kick_stack}
+skip 0.8
+set x1 $C(x)
+mos M39 sg13_lv_pmos 0.15 0.13 1 {D on_kick G on_sense S vdd} $pmos_gap
+set xM43 $C(x)
+mos M43 sg13_lv_pmos 1.5 0.13 2 {D on_state G on_kick S vdd} $pmos_gap
+mos M40 sg13_lv_pmos 0.3 0.13 1 {D on_kick G qoff S vdd} $pmos_gap
+set xM49 $C(x)
+mos M49 sg13_lv_pmos 0.9 0.13 2 {D qoff G on_state S vdd} $pmos_gap
+mos M37 sg13_lv_pmos 0.15 0.13 1 {D on_state G off_state S on_pull} $pmos_gap
+mos M34 sg13_lv_pmos 0.15 0.13 1 {D off_state G on_state S off_pull} $pmos_gap
+mos M36 sg13_lv_pmos 0.15 2 1 {D on_pull G vss S vdd} $pmos_gap {conn_gates 0}
+set xM33 $C(x)
+mos M33 sg13_lv_pmos 0.15 2 1 {D off_pull G vss S vdd} 0.6 {conn_gates 0}
+tie ntap vdd
+nwell $x1 [expr {$C(x) - 0.6}]
+
+# high side above, the row's left end over the off switch
+row_begin 1.5 {quench_on/on_pulse/off_stack - quench_off/on_source on_stack off_pulse - off_source - delay1 - \
+    delay2 - delay3 - vql vqd} {in/on_pulse - quench_on - quench_off - off_pulse - delay1 - delay2 - delay3 - vpass}
+skip [expr {$xM24 - 10.5}]
+set x1 $C(x)
+tie ntap vqd
+set xM9 $C(x)
+mos M9 sg13_lv_pmos 0.9 0.13 1 {D delay3 G delay2 S vqd} $pmos_gap
+mos M7 sg13_lv_pmos 0.9 0.13 1 {D delay2 G delay1 S vqd} $pmos_gap
+mos M5 sg13_lv_pmos 0.9 0.13 1 {D delay1 G quench_off S vqd} $pmos_gap
+set xM16 $C(x)
+mos M16 sg13_lv_pmos 1.2 0.13 1 {D off_pulse G delay3 S vqd} $pmos_gap
+mos M15 sg13_lv_pmos 0.6 0.13 1 {D off_pulse G quench_off S vqd} $pmos_gap
+set xM22 $C(x)
+mos M22 sg13_lv_pmos 1.5 0.13 3 {D off_source G off_pulse S vqd} $pmos_gap
+mos M3 sg13_lv_pmos 1.2 0.13 2 {D quench_off G quench_on S vqd} $pmos_gap
+set xM1 $C(x)
+mos M1 sg13_lv_pmos 1.5 0.13 2 {D quench_on G in S vqd}
+nwell $x1 [expr {$C(x) - 0.6}]
+skip 1.6
+set x1 $C(x)
+mos M2 sg13_lv_nmos 0.9 0.13 1 {D quench_on G in S vql} $nmos_gap
+mos M4 sg13_lv_nmos 1.2 0.13 1 {D quench_off G quench_on S vql} $nmos_gap
+mos M23 sg13_lv_nmos 0.5 0.13 1 {D off_source G off_pulse S vql} $nmos_gap
+mos M17 sg13_lv_nmos 1.5 0.13 1 {D off_pulse G quench_off S off_stack} $nmos_gap
+mos M18 sg13_lv_nmos 1.5 0.13 1 {D off_stack G delay3 S vql} $nmos_gap
+mos M6 sg13_lv_nmos 0.45 0.13 1 {D delay1 G quench_off S vql} $nmos_gap
+mos M8 sg13_lv_nmos 0.45 0.13 1 {D delay2 G delay1 S vql} $nmos_gap
+mos M10 sg13_lv_nmos 0.45 0.13 1 {D delay3 G delay2 S vql}
+tie ptap vql
+mos M14 sg13_lv_nmos 1.5 0.13 1 {D on_stack G delay2 S vql} $nmos_gap
+mos M13 sg13_lv_nmos 1.5 0.13 1 {D on_pulse G quench_on S on_stack} $nmos_gap
+mos M20 sg13_lv_nmos 0.5 0.13 1 {D on_source G on_pulse S vql}
+isowell $x1 [expr {$C(x) - 0.6}] vqd
+skip 1.6
+set x1 $C(x)
+set xM19 $C(x)
+mos M19 sg13_lv_pmos 1.5 0.13 3 {D on_source G on_pulse S vqd} $pmos_gap
+mos M11 sg13_lv_pmos 0.6 0.13 1 {D on_pulse G quench_on S vqd} $pmos_gap
+mos M12 sg13_lv_pmos 1.2 0.13 1 {D on_pulse G delay2 S vqd}
+tie ntap vqd
+nwell $x1 [expr {$C(x) - 0.6}]
+reach N vpass [expr {$C(x) - 1.0}]
+
+# across the rows and within each
+link quench_on [expr {$xM26 + 1.76}] {S N N1}
+link quench_off [expr {$xM1 + 0.6}] {S N}
+link quench_off [expr {$xM25 + 1.76}] {N N1}
+link off_source [expr {$xM24 + 2.3}] {S S1}
+link on_source [expr {$xM21 + 0.8}] {S S1}
+link vql [expr {$xcore + 3.0}] {S N1}
+link vqd [expr {$xcore + 4.0}] {S S1}
+link off_sense [expr {$xM29 + 0.4}] {S1 N1}
+link on_sense [expr {$xM27 + 0.4}] {S1 N1}
+link off_state [expr {$xM28 + 0.3}] {S1 N1}
+link on_state [expr {$xM49 + 0.3}] {S1 N1}
+link on_kick [expr {$xM43 + 0.6}] {S1 N1}
+link qoff [expr {$xM50 + 0.1}] {S1 N1}
+link off_kick [expr {$xM46 - 0.3}] {S1 N1}
+link on_report [expr {$xM51 - 0.2}] {S1 N1}
+link vss [expr {$xM33 + 0.5}] {S1 N1}
+link on_pulse [expr {$xM19 - 1.3}] {S N}
+link off_pulse [expr {$xM22 + 0.2}] {S N}
+link delay3 [expr {$xM16 + 0.2}] {S N}
+
+# delay loads over the high row's gate tracks
+set y [expr {$C(y,N,delay3) + 1.0}]
+set x [expr {$xM9 - 1.6}]
+mim C4 2 2 $x $y [list delay2 [expr {$x + 1.6}] {S N}] [list vql [expr {$x + 2.6}] S]
+set x [expr {$x + 4.3}]
+mim C3 2 2 $x $y [list delay1 [expr {$x + 1.6}] {S N}] [list vql [expr {$x + 2.6}] S]
+cell_end {} {in qoff vqd vql vpass vdd vss}
