@@ -243,13 +243,16 @@ core and name their runs. A finding whose run fails is marked open.
        1.0 ns) and, with its extracted netlist in the hlshift bench, reported a 1 ns quench late at ss_cold. Its
        nets carry 10 to 28 fF of wiring against the 2 fF the schematic assumed.
      - high
-     - Not fixed: the cell stays a schematic with its wire estimates in the channel until a redraw with local
-       wiring and a resize meet the row.
-     - Open, listed in ``signoff/pending`` (layout, analog-configurations).
+     - Redrawn with each path's high-side devices over its own hv switch, so that the high-side nets span a few
+       microns, and the critical path, the delay chain and the hv switches sized two to five times wider for the
+       drawn load. The wire estimates are gone from the schematic.
+     - ``signoff sim signoff/hlshift.toml hlshift_block`` (extracted): 0.51, 0.89 and 0.35 ns at tt, ss_cold and
+       ff_hot. Met. ``hlshift`` in the channel's configuration with the extracted cell: HLSHIFT_RESULT
    * - L4
-     - signoff's LVS stops at the schematic's isolbox and compares nothing for qdrv, lvlshift and sense.
+     - signoff's LVS stops at the schematic's isolbox and compares nothing for qdrv, lvlshift, sense and hlshift.
      - medium
      - Each such cell is simulated from its own extraction (Magic's, plus the drawn deep n-well as an isolbox),
        which signoff's pex check compares with the schematic device by device. A gate moved to the wrong net in
        that netlist made the check fail.
-     - ``signoff run signoff/CELL.toml``: pex passes for qdrv, lvlshift and sense; lvs open with a ``tool:`` row.
+     - ``signoff run signoff/CELL.toml``: pex passes for qdrv, lvlshift, sense and hlshift; lvs open with a
+       ``tool:`` row.

@@ -92,11 +92,11 @@ high), because the vpass pump's ring oscillator has no stable DC operating point
 specification's ranges (ss at 85 C and 1.08 V, ff at -20 C and 1.32 V, ff at 85 C and 1.08 V, ss at -20 C with bcs
 passives, ff at 85 C and 1.32 V with wcs passives), and `doc/crossings.md` tables those runs with the channel and
 function benches there. The dead-time and quench-edge rows of the specification are judged on the extracted core.
-Four of its five cells are drawn (sense, lvlshift, qdrv and rdrv, see `doc/layout.md`), and with their extracted
-netlists in the channel (`signoff run signoff/bhiqa.toml --only spec` at commit cc2a5e6, hlshift still a
-schematic) the worst figures at ss_cold are a dead time of 14.45 ns, a quench edge of 2.02 ns, onset to quench
-gate 1.12 ns and Gate to armed 8.14 ns. Every other row was met in that run except arm_shift (2.5 ns), which the
-resized pass gate translator of sense brings to 12 to 67 ps (`signoff sim signoff/bhiqa.toml arm_photon`). The jitter figure is an estimate: ngspice
+All five of its cells are drawn (sense, lvlshift, hlshift, qdrv and rdrv, see `doc/layout.md`), and every
+channel and crossing row simulates their extracted netlists. With them, `signoff sim signoff/bhiqa.toml channel
+--corner ss_cold` and `signoff sim signoff/bhiqa.toml gate --corner ss_cold` give a dead time of 14.49 ns, a quench
+edge of 2.02 ns, onset to quench gate 1.12 ns and Gate to armed 8.05 ns. The table above is from the schematic
+before the layout. The jitter figure is an estimate: ngspice
 has no periodic noise analysis, so the deck divides the integrated noise of the sense node at the trip point (559 uV
 rms from 1 kHz to 100 GHz) by the slope of that node (2.06 V/ns), and the noise of the thick-oxide pass switch in
 the PSP model was not checked separately. The largest voltages across each device at ff_hot and vq = 3.3 V are in

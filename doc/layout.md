@@ -59,7 +59,8 @@ isolbox carries the drawn size of the deep n-well.
 | qdrv | 706 | input to anode at 90% of vq, 0.7 pF from ground (ns) | 1.66 | 3.72 | 0.99 | at most 4.0 |
 | lvlshift | 605 | low output above vql after each switch (V) | 0.014 | 0.020 | 0.015 | at most 0.1 |
 | sense | 6261 | sense margin, worst of vq 1.5, 2.5 and 3.3 V (V) | 0.765 | 0.593 | 0.954 | at least 0.2 |
+| hlshift | 3369 | quench gate at mid-swing to qoff at vdd/2, worse edge (ns) | 0.51 | 0.89 | 0.35 | at most 1.0 |
 
 Areas are the bounding boxes of the drawn cells, and the row figures come from the extracted netlists, from
 `signoff run signoff/CELL.toml` (qdrv from `signoff sim signoff/qdrv.toml qdrv` after its last stage was moved
-beside the quench pMOS). hlshift is not drawn on the main line yet.
+beside the quench pMOS, and hlshift from `signoff sim signoff/hlshift.toml hlshift_block`).

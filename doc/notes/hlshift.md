@@ -6,8 +6,8 @@ for each state holds the report and corrects it after any missed edge, wrong sta
 
 On the high side, M1 and M2 form an inverter with a high trip point, so the quench is only reported off with `in`
 close to vqd. Three inverters loaded by the MIM capacitors C3 and C4 delay that state, and two NAND gates turn each
-edge into a low pulse on `on_pulse` or `off_pulse`, 250 ps long at ff_hot and 650 ps at ss_cold. Each pulse drives
-the source of a 7 um sg13_hv_pmos (M21, M24) through an lv inverter between vqd and vql, with the hv gate held at
+edge into a low pulse on `on_pulse` or `off_pulse`, a few hundred picoseconds long. Each pulse drives
+the source of a 14 um sg13_hv_pmos (M21, M24) through an lv inverter between vqd and vql, with the hv gate held at
 vql. The hv drain feeds a diode-connected lv nMOS on the low side (`on_sense`, `off_sense`), whose mirror (M28,
 M30) pulls one node of a low-side latch down. M31 and M32 empty the other diode node, so a late tail of one pulse
 cannot hold the latch against the next.
@@ -18,7 +18,7 @@ overpowers the latch, whose pull-ups are a 0.15 um / 2 um pMOS on the vdd side i
 The latch therefore always converges to the gate state within a few nanoseconds, whatever state it started in.
 
 The weak pull-ups would make the rising latch node slow, so each side has a kick. While a pulse holds `on_sense`
-high and `qoff` is still high, the NAND of M39 to M42 turns on the 1 um pMOS M43, which pulls `on_state` up. The
+high and `qoff` is still high, the NAND of M39 to M42 turns on the 3 um pMOS M43, which pulls `on_state` up. The
 kick ends by itself once the report has changed, so the feed level on `on_sense` never leaves it on and the NAND
 draws no static current. The off side is the mirror image, gated by `on_report` (the inverse of `off_state`).
 `qoff` is the inverse of `on_state`.
@@ -33,21 +33,26 @@ draws no static current. The off side is the mirror image, gated by `on_report` 
 
 | device | size | reason |
 |---|---|---|
-| M1, M2 | 1 um, 0.3 um | high trip point, off is reported with the quench pMOS nearly off |
-| M5 to M10, C3, C4 | 0.3 um, 0.15 um, 2 um square cap_cmim | pulse length, minimum-length gates so that delay1 stays above vql |
-| M19, M22 | 1.5 um lv pMOS | switch the hv source fast; 2 um took `on_sense` to -0.104 V at ff_hot |
+| M1, M2 | 3 um, 0.9 um | high trip point, off is reported with the quench pMOS nearly off; three times the first sizes for the drawn `quench_on` (12 fF) |
+| M3, M4 | 2.4 um, 1.2 um | drive the drawn `quench_off` (15 fF) and the pulse and feed gates on it |
+| M5 to M10, C3, C4 | 0.9 um, 0.45 um, 2 um square cap_cmim | pulse length, minimum-length gates so that delay1 stays above vql; the drawn delay nets add 15 to 17 fF to the MIMs |
+| M11, M15 | 0.6 um | pulse NAND pull-ups on the quench state |
+| M12, M16 | 1.2 um | pulse NAND pull-ups on the delayed state, which end the pulse |
+| M13, M14, M17, M18 | 1.5 um | pulse NAND stacks, start the pulse within one gate delay |
+| M19, M22 | 4.5 um lv pMOS, drawn as 3 fingers | switch the source of the 14 um hv pMOS (11 to 13 fF drawn) fast |
 | M20, M23 | 0.5 um lv nMOS | turn the hv pMOS off at the end of the pulse |
-| M21, M24 | sg13_hv_pmos 7 um / 0.4 um, drawn as 4 fingers | pulse current into the diode, switched at the source so that no gate edge reaches the diode node |
+| M21, M24 | sg13_hv_pmos 14 um / 0.4 um, drawn as 8 fingers | pulse current into the diode (12 fF drawn on each sense node), switched at the source so that no gate edge reaches the diode node |
 | M25, M26 | sg13_hv_pmos 0.3 um / 1.6 um | level feeds, 0.49 uA at ss_cold to 2.1 uA at ff_cold_high |
 | M27, M29 | 0.5 um | diodes, keep the sensed node below 1 V |
-| M28, M30 | 2 um, drawn as 4 fingers | mirrors, the feed alone beats the latch pull-up |
+| M28, M30 | 2 um and 3 um, drawn as 2 fingers | mirrors, the feed alone beats the latch pull-up; M30 pulls `on_state`, which is on the path to `qoff` |
 | M31, M32 | 0.5 um | empty the other diode node and hold it at vss while the hv pMOS turns on |
 | M33, M36 | 0.15 um / 2 um, gate at vss | weak pull-up, on the vdd side so that its channel charge does not reach the latch node |
 | M34, M37 | 0.15 um | latch switches |
 | M35, M38 | 0.3 um | latch pull-downs |
-| M39 to M42, M44 to M47 | 0.5 um, 0.3 um, 0.3 um, 0.5 um | kick NANDs |
-| M43, M48 | 1 um | kicks, more overshoots the latch node above vdd when they turn off |
-| M49, M50 | 0.6 um, 0.3 um | qoff buffer |
+| M41, M46 and M42, M47 | 1.5 um or 1 um, and 1 um | kick NAND stacks, wide so that the NAND trips at the diode level of 0.5 to 0.8 V |
+| M39, M44 and M40, M45 | 0.15 um and 0.3 um | kick NAND pull-ups, minimum so that they do not hold the NAND against the diode level |
+| M43, M48 | 3 um and 2 um, drawn as 2 fingers | kicks into the drawn `on_state` (15 fF) and `off_state` (27 fF) |
+| M49, M50 | 1.8 um, 0.9 um | qoff buffer |
 | M51, M52 | 0.3 um, 0.15 um | `on_report` for the off kick |
 
 The feed current is set by the hv pMOS alone, with the gate driven by vdd. It is nearly independent of vq, and it
@@ -137,27 +142,29 @@ In the whole channel, `signoff sim signoff/bhiqa.toml gate --corner ff_hot` (sch
 
 ## Layout
 
-The cell is drawn by `layout/core.tcl` in two rows of kit devices on Metal3 tracks, 68.2 um by 39.1 um
-(hlshift.area_um2 = 2668.8). The upper row holds the high side, with the two MIM capacitors over its gate tracks:
-the hv switches and feeds at its left end, above the sense diodes, then the lv pMOS at vqd and, across a 4 um gap,
-the lv nMOS in one isolated p-well at vql, each pMOS facing its nMOS mirrored about the gap with the input pair
-innermost, the delay chain next and the on and off paths side by side. The lower row holds the off kick pMOS, the
-low-side nMOS (sense diodes beside their mirrors, with M31 and M32 between them) and the on kick and latch pMOS,
-and `on_sense` and `off_sense` cross between the rows on Metal4.
+The cell is drawn by `layout/core.tcl` in two rows of kit devices on Metal3 tracks, 78.1 um by 43.1 um
+(hlshift.area_um2 = 3368.9 in `signoff run signoff/hlshift.toml`). The lower row holds the low side and the hv
+devices: the off report and off kick devices at the left, the off switch and feed (M24, M26) in their n-well at
+vqd, the sense diodes and mirrors in the middle with M31 and M32 between the diodes, the on switch and feed (M21,
+M25), then the latch, the qoff buffer and the on kick. The upper row holds the high side above them: the lv pMOS of
+the off path at vqd, the lv nMOS of both paths in one isolated p-well at vql, and the lv pMOS of the on path, with
+the input pair and the delay chain in the middle and each path's devices over its own hv switch. The MIM capacitors
+C3 and C4 sit over the upper row's gate tracks, next to the delay chain. Nets whose spans lie apart share a lane,
+and a lane is left empty between nets that switch against each other.
 
-Block row hlshift_delay (at most 1.0 ns), from `benches/hlshift_block.spice`:
+Block row hlshift_delay (at most 1.0 ns), from `benches/hlshift_block.spice`, by `signoff sim signoff/hlshift.toml
+hlshift_block --corner tt,ss_cold,ff_hot`, with `--schematic` for the first column:
 
 | corner | schematic | extracted |
 |---|---|---|
-| tt | 0.44 ns | 1.08 ns |
-| ss_cold | 0.81 ns | 1.92 ns |
-| ff_hot | 0.31 ns | 0.72 ns |
+| tt | 0.30 ns | 0.51 ns |
+| ss_cold | 0.52 ns | 0.89 ns |
+| ff_hot | 0.21 ns | 0.35 ns |
 
-The schematic figures are from `signoff sim signoff/hlshift.toml hlshift_block --corner tt,ss_cold,ff_hot
---schematic`. `signoff run signoff/hlshift.toml` passes DRC and stops at LVS and extraction on the isolbox, so the
-extracted figures are from the same configuration with the isolbox line taken out of the schematic netlist (LVS
-matched, Magic extraction with capacitance only). The extracted on and off delays are 0.99 and 1.08 ns at tt,
-1.84 and 1.92 ns at ss_cold and 0.66 and 0.72 ns at ff_hot.
+The extracted figures use the cell's own extraction (`build/own/hlshift.spice`, see `doc/layout.md`). The
+extracted on and off delays are 0.47 and 0.51 ns at tt, 0.81 and 0.89 ns at ss_cold and 0.32 and 0.35 ns at
+ff_hot. `signoff run signoff/hlshift.toml` passes DRC, pex and the row, and its LVS stops at the isolbox, which
+is listed in `signoff/pending` (hlshift:lvs).
 
 ## Design failures
 
@@ -212,13 +219,15 @@ Most nets of the drawn cell carry 10 to 28 fF of wiring, against the 2 fF allowe
 extracted netlist of an intermediate floorplan (block row 1.96 ns at ss_cold), setting the wiring of one net at a
 time to zero at ss_cold showed that the 3.6 fF on `on_kick` alone cost 0.34 ns of the on delay, because M41 is
 driven by the diode node at 0.5 to 0.8 V, and that the wiring of `on_state`, `on_sense`, `off_sense`, `quench_off`
-and `off_pulse` cost 0.24 to 0.52 ns each on one edge or the other. The block row needs the critical path and the
-delay chain sized for this load.
+and `off_pulse` cost 0.24 to 0.52 ns each on one edge or the other. The cell was then redrawn with
+each path's high-side devices over its own hv switch, so that the high-side nets span a few microns, and the
+critical path, the delay chain and the hv switches were sized for the drawn load, two to five times their first
+widths (table above). The drawn nets now carry 1 to 27 fF, and the extracted block row is 0.89 ns at ss_cold.
 
 M21, M24, M28 and M30 are drawn as 4 fingers. With ng = 4 on the mirrors in the schematic as well, their smaller
 drains left the p1 power-up case short of its report at 115 ns at ss_cold, vq = 1.5 V (qoff at 0.53 V), and took
-low_min_v to -0.106 V there. The schematic keeps all four as single devices (ng = 1), and LVS merges the drawn
-fingers.
+low_min_v to -0.106 V there. The schematic keeps all four as single devices (ng = 1), and the comparison of the
+own extraction merges the drawn fingers. They are now drawn as 8 fingers (M21, M24) and 2 fingers (M28, M30).
 
 The long pull-ups M33 and M36 (0.15 um / 2 um, one finger) failed M1.b at first: the generator's gate bar, drawn to
 join the fingers, reaches within 0.145 um of the drain contact. They are drawn without the bar (conn_gates 0).
