@@ -247,7 +247,9 @@ core and name their runs. A finding whose run fails is marked open.
        microns, and the critical path, the delay chain and the hv switches sized two to five times wider for the
        drawn load. The wire estimates are gone from the schematic.
      - ``signoff sim signoff/hlshift.toml hlshift_block`` (extracted): 0.51, 0.89 and 0.35 ns at tt, ss_cold and
-       ff_hot. Met. ``hlshift`` in the channel's configuration with the extracted cell: HLSHIFT_RESULT
+       ff_hot. Met. The ``hlshift`` bench with the extracted
+       hlshift and qdrv, worst of vq 1.5, 2.5 and 3.3 V: mismatch 0 at tt, ss_cold and ff_hot, lowest low-side node
+       -0.064, -0.081 and -0.055 V. Met.
    * - L4
      - signoff's LVS stops at the schematic's isolbox and compares nothing for qdrv, lvlshift, sense and hlshift.
      - medium
