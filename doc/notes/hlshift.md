@@ -236,20 +236,17 @@ a strip of n-well fills them. LU.a and LU.b needed a tie in the middle of the lo
 
 ## Open points
 
-The drawn cell misses its block row after extraction (1.08 ns at tt, 1.92 ns at ss_cold, limit 1.0 ns). With the
-extracted translator and quench driver in `benches/hlshift.spice` (a scratch configuration of hlshift and qdrv,
-both without their isolbox lines, vq = 2.5 V), mismatch is 1 at tt (p3 still reports the quench off at 115 ns),
-2002 at ss_cold (the report of the 1 ns quench stays on until the next edge) and 0 at ff_hot, and low_min_v is
--0.105, -0.108 and -0.102 V. The critical path (input pair, pulse NANDs, kick NANDs, qoff buffer), the delay chain
-and the feeds need resizing for 10 to 28 fF of wiring per node, or the cell needs local wiring between neighbouring
-devices in place of the shared tracks.
-
-Without the former wire estimates the schematic floor at ff_hot is -0.112 to -0.114 V, below the -0.1 V of
-`hlshift_floor`. The drawn sense nodes carry 12 to 15 fF, and the extracted floor above is -0.102 V at ff_hot.
+The first drawing missed its block row after extraction (1.08 ns at tt, 1.92 ns at ss_cold), and with its
+extracted netlist the hlshift bench gave mismatch 1 at tt (p3 still reporting the quench off at 115 ns), 2002 at
+ss_cold (the report of the 1 ns quench stayed on until the next edge) and low_min_v down to -0.108 V. With the
+present drawing and sizes, `signoff sim signoff/bhiqa.toml hlshift` at each corner, with the extracted hlshift and
+qdrv, gives mismatch 0 and low_min_v -0.064, -0.081 and -0.055 V at tt, ss_cold and ff_hot, worst of vq 1.5, 2.5
+and 3.3 V. The schematic tables under Results are from the first sizes and have not been rerun.
 
 Gating M25 by `delay2` and M26 by `delay3` would let each feed take over as its pulse ends and take the hv gates
 off `quench_on` and `quench_off`. It was tried only together with ng = 4 on the mirrors, whose runs failed, and
 has not been judged on its own.
 
-High_over_v at ss_cold is 0.100 V, on `on_pulse`, where the rising quench_on couples through the NAND before it
-pulls the node down. low_over_v at ss_cold (0.103 to 0.106 V) keeps little margin.
+With the first sizes, high_over_v at ss_cold was 0.100 V, on `on_pulse`, where the rising quench_on couples
+through the NAND before it pulls the node down, and low_over_v at ss_cold (0.103 to 0.106 V) kept little margin.
+Neither has a row.
