@@ -76,11 +76,13 @@ drc lvs pex: layout netlists
 doc/core.png: build/gds/.done tools/plot_layout.py
 	python3 tools/plot_layout.py $@ $(DRAWN:%=build/gds/%.gds)
 
-model: netlists
+model: netlists layout
 	$(SIM) model --corner tt,ss_cold,ff_hot -j 3
+	python3 tools/model_table.py build/signoff/bhiqa.sim.model/spec/model tt ss_cold ff_hot
 
+# tables of doc/datasheet.md from the last run of the channel's configuration (make signoff)
 datasheet:
-	@echo "make datasheet: the datasheet is not built yet"; exit 1
+	python3 tools/datasheet.py doc/datasheet.md build/signoff/bhiqa signoff/bhiqa.limits.toml $(CONFIG)
 
 long:
 	@echo "make long: the long records are not written yet"; exit 1

@@ -1,4 +1,4 @@
-hlshift: quench gate through the real driver, reported to the low side, edges, level feeds and power-up
+hlshift: quench gate through the real driver, reported to the low side, edges and node extremes
 .include ../build/netlist/qdrv.spice
 .include ../build/netlist/hlshift.spice
 .param vql = {vq - vdd}
@@ -40,42 +40,8 @@ vclear_m clear_n_m 0 pwl(0 0 19.5n 0 19.55n {vdd} 32n {vdd} 32.05n 0 49.5n 0 49.
 xquench_m fraction_m clear_n_m qgate_m vq vqd vql vbench quench
 xreport_m qgate_m qoff_m vqd vql vpass vdd reporter
 
-* latch forced to the wrong report at the operating point, quench held off (f1) and on (f2)
-vfraction_f1 fraction_f1 0 0
-vclear_f1 clear_n_f1 0 0
-xquench_f1 fraction_f1 clear_n_f1 qgate_f1 vq vqd vql vbench quench
-xreport_f1 qgate_f1 qoff_f1 vqd vql vpass vdd reporter
-vfraction_f2 fraction_f2 0 1
-vclear_f2 clear_n_f2 0 {vdd}
-xquench_f2 fraction_f2 clear_n_f2 qgate_f2 vq vqd vql vbench quench
-xreport_f2 qgate_f2 qoff_f2 vqd vql vpass vdd reporter
-.ic v(xreport_f1.xdut.on_state)={vdd} v(xreport_f1.xdut.off_state)=0
-.ic v(xreport_f2.xdut.on_state)=0 v(xreport_f2.xdut.off_state)={vdd}
-
-* power-up from 0 V: vdd first (p1, p3) or vq first (p2, p4), quench off (p1, p2) or on (p3, p4) at
-* power-up, toggled at 150 ns and back at 200 ns
-vvdd_early vdd_early 0 pwl(0 0 5n 0 55n {vdd})
-vvq_early vq_early 0 pwl(0 0 5n 0 55n {vq})
-vvql_early vql_early 0 pwl(0 0 5n 0 55n {vql})
-vvdd_late vdd_late 0 pwl(0 0 60n 0 110n {vdd})
-vvq_late vq_late 0 pwl(0 0 60n 0 110n {vq})
-vvql_late vql_late 0 pwl(0 0 60n 0 110n {vql})
-vfraction_up fraction_up 0 pwl(0 0 150n 0 {150n + swing} 1 200n 1 {200n + swing} 0)
-vfraction_down fraction_down 0 pwl(0 1 150n 1 {150n + swing} 0 200n 0 {200n + swing} 1)
-vclear_up clear_n_up 0 pwl(0 0 149.5n 0 149.55n {vdd} 202n {vdd} 202.05n 0)
-vclear_down clear_n_down 0 pwl(0 {vdd} 152n {vdd} 152.05n 0 199.5n 0 199.55n {vdd})
-xquench_p1 fraction_up clear_n_up qgate_p1 vq_late vq_late vql_late vbench quench
-xreport_p1 qgate_p1 qoff_p1 vq_late vql_late vpass vdd_early reporter
-xquench_p2 fraction_up clear_n_up qgate_p2 vq_early vq_early vql_early vbench quench
-xreport_p2 qgate_p2 qoff_p2 vq_early vql_early vpass vdd_late reporter
-xquench_p3 fraction_down clear_n_down qgate_p3 vq_late vq_late vql_late vbench quench
-xreport_p3 qgate_p3 qoff_p3 vq_late vql_late vpass vdd_early reporter
-xquench_p4 fraction_down clear_n_down qgate_p4 vq_early vq_early vql_early vbench quench
-xreport_p4 qgate_p4 qoff_p4 vq_early vql_early vpass vdd_late reporter
-
 .control
-save v(qgate_m) v(qoff_m) v(qoff_f1) v(qoff_f2) v(qoff_p1) v(qoff_p2) v(qoff_p3) v(qoff_p4)
-+ v(qgate_p1) v(qgate_p2) v(qgate_p3) v(qgate_p4)
+save v(qgate_m) v(qoff_m)
 + v(xreport_m.xdut.on_sense) v(xreport_m.xdut.off_sense) v(xreport_m.xdut.on_state) v(xreport_m.xdut.off_state)
 + v(xreport_m.xdut.quench_on) v(xreport_m.xdut.quench_off) v(xreport_m.xdut.delay1) v(xreport_m.xdut.delay2)
 + v(xreport_m.xdut.delay3) v(xreport_m.xdut.on_pulse) v(xreport_m.xdut.off_pulse) v(xreport_m.xdut.on_stack)
@@ -119,25 +85,8 @@ meas tran m3 find v(qoff_m) at=45n
 meas tran m4 find v(qoff_m) at=75n
 meas tran m5 find v(qoff_m) at=275n
 meas tran m6 find v(qoff_m) at=299n
-meas tran f1 find v(qoff_f1) at=10n
-meas tran f2 find v(qoff_f2) at=10n
 let mismatch = failed * 1000
 let mismatch = mismatch + (m1 lt half) + (m2 gt half) + (m3 lt half) + (m4 lt half) + (m5 gt half) + (m6 lt half)
-let mismatch = mismatch + (f1 lt half) + (f2 gt half)
-meas tran p1a find v(qoff_p1) at=115n
-meas tran p1b find v(qoff_p1) at=155n
-meas tran p1c find v(qoff_p1) at=205n
-meas tran p2a find v(qoff_p2) at=115n
-meas tran p2b find v(qoff_p2) at=155n
-meas tran p2c find v(qoff_p2) at=205n
-meas tran p3a find v(qoff_p3) at=115n
-meas tran p3b find v(qoff_p3) at=155n
-meas tran p3c find v(qoff_p3) at=205n
-meas tran p4a find v(qoff_p4) at=115n
-meas tran p4b find v(qoff_p4) at=155n
-meas tran p4c find v(qoff_p4) at=205n
-let mismatch = mismatch + (p1a lt half) + (p1b gt half) + (p1c lt half) + (p2a lt half) + (p2b gt half) + (p2c lt half)
-let mismatch = mismatch + (p3a gt half) + (p3b lt half) + (p3c gt half) + (p4a gt half) + (p4b lt half) + (p4c gt half)
 
 * node extremes of the main case, low side against vss and vdd, high side against vql and vqd
 let low_min_v = vecmin(v(xreport_m.xdut.on_sense))

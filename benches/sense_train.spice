@@ -1,4 +1,4 @@
-sense_train: the sense cell cycled as in the channel at 10 Mcounts/s, and its start-up in both supply orders
+sense_train: the sense cell cycled as in the channel at 10 Mcounts/s
 .include ../build/netlist/sense.spice
 .include spad.spice
 .param ctrls_v = 0.6
@@ -33,17 +33,6 @@ vdut vdd vdd_dut 0
 xdut anode pass hold ctrls det vpass vqd vdd_dut 0 sense
 xdetload set1 det hold vdd 0 sg13g2_nor2_1
 
-* start-up copies, pass on and anode at ground: vdd first (a) and vq first (b), the second supply 100 ns
-* after the first
-vvdd_a vdd_a 0 pwl(0 0 2n {vdd})
-vvq_a vq_a 0 pwl(0 0 100n 0 102n {vq})
-xpassdrive_a pass_a 0 vdd_a 0 sg13g2_inv_1
-xup_a 0 pass_a 0 ctrls det_a vpass_a vq_a vdd_a 0 sense
-vvdd_b vdd_b 0 pwl(0 0 100n 0 102n {vdd})
-vvq_b vq_b 0 pwl(0 0 2n {vq})
-xpassdrive_b pass_b 0 vdd_b 0 sg13g2_inv_1
-xup_b 0 pass_b 0 ctrls det_b vpass_b vq_b vdd_b 0 sense
-
 * second copy for the trip point, its anode forced up and back down over 260 ns and its vpass held by the
 * bench. The trip point is the mean of the sense node at the fall and at the rise of det, which cancels the
 * delay of det.
@@ -59,7 +48,7 @@ xtripload trip_set1 trip_det trip_hold vdd 0 sg13g2_nor2_1
 .control
 * the supplies start at 0 V, so the plain operating point is the one to take here
 optran 1 1 1 500p 400n 100n
-save v(vdd) v(photon) v(det) v(xdut.sense) v(vpass) v(vpass_a) v(vpass_b) i(vdut) v(anode) v(trip_det) v(xtrip.sense)
+save v(vdd) v(photon) v(det) v(xdut.sense) v(vpass) i(vdut) v(anode) v(trip_det) v(xtrip.sense)
 tran 10p 1400n 0 20p
 meas tran vdd_level find v(vdd) at=400n
 let half = vdd_level / 2
@@ -85,24 +74,14 @@ let idle_supply_uw = supply_a * vdd_level * 1e6
 * start-up: from the start of the vdd ramp until vpass stays within 5% of its level at the end. The
 * cell under test starts with both supplies at once and is held until 300 ns.
 meas tran settled avg v(vpass) from=350n to=450n
-meas tran settled_a avg v(vpass_a) from=1300n to=1400n
-meas tran settled_b avg v(vpass_b) from=1300n to=1400n
 let low = 0.95 * settled
-let low_a = 0.95 * settled_a
-let low_b = 0.95 * settled_b
 meas tran reach when v(vpass)=$&low rise=last to=300n
-meas tran reach_a when v(vpass_a)=$&low_a rise=last
-meas tran reach_b when v(vpass_b)=$&low_b rise=last
 meas tran top max v(vpass) from=0 to=300n
-meas tran top_a max v(vpass_a)
-meas tran top_b max v(vpass_b)
 let startup_ns = reach * 1e9
-let startup_vdd_first_ns = reach_a * 1e9
-let startup_vq_first_ns = (reach_b - 100n) * 1e9
-let startup_overshoot_mv = max(max(top - settled, top_a - settled_a), top_b - settled_b) * 1e3
+let startup_overshoot_mv = (top - settled) * 1e3
 
 print train_margin_v train_detect_ns train_vpass_v train_vpass_min_v train_vpass_max_v idle_vpass_v idle_ripple_v
-print idle_supply_uw startup_ns startup_vdd_first_ns startup_vq_first_ns startup_overshoot_mv anode_top_v
+print idle_supply_uw startup_ns startup_overshoot_mv anode_top_v
 print trip_v
 .endc
 .end

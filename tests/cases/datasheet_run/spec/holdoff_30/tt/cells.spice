@@ -1,0 +1,4 @@
+* The cells of bench holdoff
+* holdoff
+.subckt holdoff a b
+.ends

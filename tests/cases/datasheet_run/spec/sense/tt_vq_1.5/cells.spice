@@ -1,0 +1,5 @@
+* The cells of bench sense
+* sense, extracted by the project
+* sense
+.subckt sense a b
+.ends
