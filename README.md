@@ -43,60 +43,58 @@ not depend on vq.
 
 The subcircuit is `.subckt bhiqa anode vq vqd vql vdd vss gate range ctrls ctrlq ctrlr count` in
 `spice/bhiqa.spice`. The leaf cells are xschem schematics in `cells/`, and the testbenches are ngspice decks in
-`benches/`. The drawn core (sense, lvlshift, qdrv and rdrv so far) is laid out by one Magic script,
+`benches/`. The drawn core (sense, lvlshift, hlshift, qdrv and rdrv) is laid out by one Magic script,
 `layout/core.tcl`, described with its picture in `doc/layout.md`. The channel logic and its latches are described in `doc/notes/channel.md`, and each block has a note
 of its own in `doc/notes/`.
 
 ## Results
 
-The table below comes from the schematic with estimated wire loads, before any cell was drawn, simulated by
-`signoff run signoff/bhiqa.toml` with ControlS at 0.6 V, vq at 2.5 V and the bench diode of `benches/spad.spice`
-(0.5 pF, excess bias vq - 0.5 V, so 2.0 V at 2.5 V). The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C)
-and ff_hot (1.32 V, 85 C). Every run starts from a 400 ns power-up transient (supplies ramped over 100 ns, Gate
-high), because the vpass pump's ring oscillator has no stable DC operating point.
+The table below comes from `signoff run signoff/bhiqa.toml` in CI on a fresh clone of commit 62b845c, with
+ControlS at 0.6 V, vq at 2.5 V and the bench diode of `benches/spad.spice` (0.5 pF, excess bias vq - 0.5 V, so
+2.0 V at 2.5 V). The five drawn cells (sense, lvlshift, hlshift, qdrv and rdrv) are simulated from their extracted
+netlists, and the hold-off cell, the reset cell, the latches and the glue gates from their schematics. The corners
+are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C) and ff_hot (1.32 V, 85 C). Every run starts from a 400 ns power-up
+transient (supplies ramped over 100 ns, Gate high), because the vpass pump's ring oscillator has no stable DC
+operating point.
 
 | figure | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
-| dead time, minimum hold-off and reset | at most 20 ns | 8.17 | 13.41 | 5.56 | channel |
-| onset to anode at 90% of the swing | at most 3 ns | 1.20 | 1.82 | 0.93 | channel |
-| onset to quench gate mid-swing | at most 1.2 ns | 0.67 | 0.87 | 0.57 | channel |
-| reset kick below ground | at most 30 mV | 9.5 | 9.0 | 11.4 | channel |
-| vq charge ratio | at most 1.5 | 0.85 | 0.82 | 0.88 | channel |
+| dead time, minimum hold-off and reset | at most 20 ns | 8.82 | 14.49 | 6.04 | channel |
+| onset to anode at 90% of the swing | at most 3 ns | 1.35 | 2.02 | 1.05 | channel |
+| onset to quench gate mid-swing | at most 1.2 ns | 0.84 | 1.12 | 0.69 | channel |
+| reset kick below ground | at most 30 mV | 14.4 | 12.8 | 16.9 | channel |
+| vq charge ratio | at most 1.5 | 1.12 | 1.24 | 1.11 | channel |
 | hold-off, short range, ControlQ 0 V | at most 10 ns | 3.62 | 6.05 | 2.34 | holdoff |
 | hold-off, short range, ControlQ vdd | at least 100 ns | 999 | 1598 | 723 | holdoff |
 | hold-off, long range, ControlQ 0 V | at most 100 ns | 16.0 | 25.8 | 10.8 | holdoff |
 | hold-off, long range, ControlQ vdd | at least 2000 ns | 4973 | 7741 | 3617 | holdoff |
 | hold-off at the 30 ns setting (0.62 V), mean of 30 mismatch samples | 28.5 to 31.5 ns | 30.10 | | | holdoff_30 |
 | same, sigma over mean | at most 12% | 2.10% | | | holdoff_30 |
-| Gate falling to armed, worst window | at most 10 ns | 4.88 | 6.94 | 3.37 | gate |
+| Gate falling to armed, worst window | at most 10 ns | 5.51 | 8.05 | 3.83 | gate |
 | counts for photons while Gate is high | 0 | 0 | 0 | 0 | gate |
-| narrowest count pulse above 90% of vdd | at least 1 ns | 1.66 | 2.49 | 1.56 | gate |
-| photon at the armed instant, count delay against a prompt photon | at most 100 ps | 1.4 | 1.2 | 5.4 | arm_photon |
-| logic power at 10 Mcounts/s | at most 120 uW | 45.5 | | | power |
+| narrowest count pulse above 90% of vdd | at least 1 ns | 1.62 | 2.43 | 1.52 | gate |
+| photon at the armed instant, count delay against a prompt photon | at most 100 ps | 11.0 | 66.2 | 15.6 | arm_photon |
+| logic power at 10 Mcounts/s | at most 120 uW | 67.9 | | | power |
 | count errors in the photon train, vq 1.5, 2.5 and 3.3 V | 0 | 0 | 0 | 0 | function |
 | start-up faults, both supply orders | 0 | 0 | 0 | 0 | startup |
-| model against transistors, worst dead-time error | at most 10% | 2.69 | 3.71 | 2.28 | model |
-| count delay shift, 1 us rest against 40 Mcounts/s periodic | at most 50 ps (stretch) | 2.7 | | | rate_shift |
-| same, seeded Poisson train at 40 Mcounts/s against rested photons | at most 50 ps (stretch) | 2.1 | | | rate_poisson |
-| jitter, estimate from .noise at the sense node | at most 30 ps rms (stretch) | 0.27 | | | jitter |
+| model against transistors, worst dead-time error | at most 10% | 2.56 | 3.54 | 2.15 | model |
+| count delay shift, 1 us rest against 40 Mcounts/s periodic | at most 50 ps (stretch) | 0.8 | | | rate_shift |
+| same, seeded Poisson train at 40 Mcounts/s against rested photons | at most 50 ps (stretch) | 2.7 | | | rate_poisson |
+| jitter, estimate from .noise at the sense node | at most 30 ps rms (stretch) | 0.25 | | | jitter |
 | reset cell, ControlR 0 V and vdd | at most 2.5 and 30 ns | 1.36, 9.61 | 2.24, 15.15 | 0.92, 6.74 | rdelay |
-| reset driver, 0.65 pF from vq to 50 mV | at most 2.5 ns | 0.96 | 1.74 | 0.68 | rdrv |
-| sense margin, worst of vq 1.5, 2.5, 3.3 V | at least 0.2 V | 0.765 | 0.597 | 0.952 | sense |
-| sense margin at the last of ten photons at 10 Mcounts/s, worst vq | at least 0.2 V | 0.426 | 0.369 | 0.496 | sense_train |
-| sense headroom, worst of vq 1.5, 2.5, 3.3 V | at least 0 V | 0.097 | 0.079 | 0.105 | sense |
-| translator floor margin, worst of vq 1.5, 2.5, 3.3 V | at least 0 V | 0.054 | 0.059 | 0.039 | lvlshift |
+| reset driver, 0.65 pF from vq to 50 mV | at most 2.5 ns | 1.01 | 1.82 | 0.72 | rdrv |
+| sense margin, worst of vq 1.5, 2.5, 3.3 V | at least 0.2 V | 0.765 | 0.594 | 0.955 | sense |
+| sense margin at the last of ten photons at 10 Mcounts/s, worst vq | at least 0.2 V | 0.413 | 0.358 | 0.487 | sense_train |
+| sense headroom, worst of vq 1.5, 2.5, 3.3 V | at least 0 V | 0.081 | 0.061 | 0.091 | sense |
+| translator floor margin, worst of vq 1.5, 2.5, 3.3 V | at least 0 V | 0.065 | 0.053 | 0.062 | lvlshift |
 | hlshift reports not matching the gate, worst vq | 0 | 0 | 0 | 0 | hlshift |
-| hlshift lowest low-side node, worst vq | at least -0.1 V | -0.073 | -0.071 | -0.096 | hlshift |
+| hlshift lowest low-side node, worst vq | at least -0.1 V | -0.064 | -0.081 | -0.055 | hlshift |
 
 `signoff run signoff/crossings.toml` runs the block benches and the gate bench at five crossings of the
 specification's ranges (ss at 85 C and 1.08 V, ff at -20 C and 1.32 V, ff at 85 C and 1.08 V, ss at -20 C with bcs
 passives, ff at 85 C and 1.32 V with wcs passives), and `doc/crossings.md` tables those runs with the channel and
 function benches there. The dead-time and quench-edge rows of the specification are judged on the extracted core.
-All five of its cells are drawn (sense, lvlshift, hlshift, qdrv and rdrv, see `doc/layout.md`), and every
-channel and crossing row simulates their extracted netlists. With them, `signoff sim signoff/bhiqa.toml channel
---corner ss_cold` and `signoff sim signoff/bhiqa.toml gate --corner ss_cold` give a dead time of 14.49 ns, a quench
-edge of 2.02 ns, onset to quench gate 1.12 ns and Gate to armed 8.05 ns. The table above is from the schematic
-before the layout. The jitter figure is an estimate: ngspice
+All five of its cells are drawn, see `doc/layout.md`. The jitter figure is an estimate: ngspice
 has no periodic noise analysis, so the deck divides the integrated noise of the sense node at the trip point (559 uV
 rms from 1 kHz to 100 GHz) by the slope of that node (2.06 V/ns), and the noise of the thick-oxide pass switch in
 the PSP model was not checked separately. The largest voltages across each device at ff_hot and vq = 3.3 V are in
