@@ -64,7 +64,10 @@ in `benches/lvlshift.spice` (qoff_delay_ns).
 
 `benches/hlshift.spice` drives the quench gate through the real quench driver (`qdrv`) on a 0.7 pF anode, which
 a bench hv nMOS clears while the quench is off. The driver input comes from two kit inverters between vqd and vql,
-and qoff is loaded by two kit inverter inputs. The deck holds eight copies of the translator.
+and qoff is loaded by two kit inverter inputs. The main case runs alone in that deck with 5 ps steps, because its
+node extremes are short dips. The forced and power-up cases run in `benches/hlshift_states.spice` with steps of up
+to 50 ps, because only their settled reports are judged, 5 ns or more after each edge. Each copy of the translator
+has its own quench driver.
 
 | case | stimulus | settled report checked at |
 |---|---|---|
@@ -82,8 +85,11 @@ and qoff is loaded by two kit inverter inputs. The deck holds eight copies of th
 | static_off/on_vqd/vdd_ua | translator current from vqd and vdd, settled with the quench off and on |
 
 The off delay is taken from mid-swing, not from vqd - 0.1 vdd, so it includes the rest of the gate edge up to the
-high trip point of M1 and M2. `hlshift_mismatch` (at most 0) and `hlshift_floor` (low_min_v at least -0.1 V) are
-judged at vq = 1.5, 2.5 and 3.3 V in `signoff/bhiqa.toml` and `signoff/crossings.toml`.
+high trip point of M1 and M2. `hlshift_mismatch` (the main case, at most 0), `hlshift_states` (the mismatch of
+the forced and power-up cases, at most 0) and `hlshift_floor` (low_min_v at least -0.1 V) are judged at vq = 1.5,
+2.5 and 3.3 V in `signoff/bhiqa.toml` and `signoff/crossings.toml`. Split this way, the two decks took 66 s and
+50 s at tt and vq = 2.5 V against about 9 minutes for the one deck with every copy at 5 ps, with the same delays
+and reports (`signoff sim signoff/bhiqa.toml hlshift` and `hlshift_states`, extracted hlshift and qdrv).
 
 `benches/hlshift_block.spice` measures the translator alone for its block row in `signoff/hlshift.toml`. A
 source with 100 ps edges, referred to vql, drives `in` through an sg13g2_inv_1 and an sg13g2_inv_2 between vqd
