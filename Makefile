@@ -33,9 +33,9 @@ holdoff: netlists
 	$(SIM) holdoff --corner tt,ss_cold,ff_hot -j 3
 
 # every configuration but the locked limits, each judged by its own last line; the channel's configuration takes
-# most of the cores while the others run one after another beside it
-MAIN_JOBS := $(shell echo $$(( $(CORES) > 4 ? $(CORES) / 2 : 1 )))
-SIDE_JOBS := $(shell echo $$(( $(CORES) > 4 ? $(CORES) - $(CORES) / 2 : 1 )))
+# five eighths of the cores while the others run one after another beside it
+MAIN_JOBS := $(shell echo $$(( $(CORES) > 4 ? $(CORES) * 5 / 8 : 1 )))
+SIDE_JOBS := $(shell echo $$(( $(CORES) > 4 ? $(CORES) - $(CORES) * 5 / 8 : 1 )))
 OTHER_CONFIGS := $(filter-out %.limits.toml signoff/bhiqa.toml,$(wildcard signoff/*.toml))
 
 signoff: netlists layout
