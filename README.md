@@ -105,12 +105,13 @@ the PSP model was not checked separately. The largest voltages across each devic
     make typ      # the channel at tt: dead time, quench edge, count delay, and doc/channel_cycle.png
     make layout   # the drawn core: build/gds/CELL.gds, and build/own/CELL.spice for cells with an isolated p-well
     make drc      # likewise lvs and pex: that check of each drawn cell's configuration
+    make model    # the model bench at the three corners, then its parameters and agreement as a table
+    make datasheet  # the electrical tables of doc/datasheet.md from the last run in build/signoff/bhiqa
     make check    # what CI runs: netlists, layout, pytest, signoff run on every configuration, the pending list
 
 `make corners` and `make holdoff` run the channel and the hold-off bench at the three corners.
 `python3 tools/device_stress.py RUN_FOLDER` reruns a sign-off run folder with every node saved and lists the largest
-voltage between the terminals of each MOS. `make doc/core.png` redraws the layout picture. The targets `datasheet` and `long` stop with a message until those
-parts exist.
+voltage between the terminals of each MOS. `make doc/core.png` redraws the layout picture.
 
 ## Tools
 
