@@ -127,6 +127,20 @@ Rows of the project, from the same run.
 | function_vq | the whole-channel photon train at the ends of the quench supply range, bench diode excess bias vq - 0.5 V | at most 0 | 0 | 0 | 0 | counts | extracted hlshift, lvlshift, qdrv, rdrv, sense |
 <!-- end project rows -->
 
+## Power
+
+Logic power is the power of both 1.2 V domains, every supply pin but vq, with the channel counting a periodic
+10 Mcounts/s photon train at the shortest hold-off and reset. The charge that recharges the diode from vq is left
+out, because it belongs to the diode and the count rate.
+
+| corner | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| logic power at 10 Mcounts/s (uW) | 67.9 | 54.5 | 88.4 |
+| power over count rate, static bias included (pJ) | 6.8 | 5.4 | 8.8 |
+
+The figures are from `signoff sim signoff/bhiqa.toml power --corner tt,ss_cold,ff_hot` at commit 7f551a5, with
+the drawn core extracted. The specification's limit is 120 uW at tt.
+
 ## Layout
 
 ![drawn core](core.png)
