@@ -24,20 +24,20 @@ C {lab_pin.sym} 20 -60 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 20 -30 0 1 {name=l8 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -300 0 0 {name=M3 l=0.13u w=1.68u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 -300 0 0 {name=l9 lab=q}
-C {lab_pin.sym} 320 -330 0 1 {name=l10 lab=vdd}
+C {lab_pin.sym} 320 -330 0 1 {name=l10 lab=p1}
 C {lab_pin.sym} 320 -300 0 1 {name=l11 lab=vdd}
-C {lab_pin.sym} 320 -270 0 1 {name=l12 lab=p1}
-T {two in series above} 360 -320 0 0 0.2 0.2 {}
+C {lab_pin.sym} 320 -270 0 1 {name=l12 lab=qb}
+T {q switch at the output, so the edges of s and rb reach only p1} 360 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -200 0 0 {name=M4 l=0.13u w=1.68u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 -200 0 0 {name=l13 lab=s}
-C {lab_pin.sym} 320 -230 0 1 {name=l14 lab=p1}
+C {lab_pin.sym} 320 -230 0 1 {name=l14 lab=vdd}
 C {lab_pin.sym} 320 -200 0 1 {name=l15 lab=vdd}
-C {lab_pin.sym} 320 -170 0 1 {name=l16 lab=qb}
+C {lab_pin.sym} 320 -170 0 1 {name=l16 lab=p1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 -200 0 0 {name=M5 l=0.13u w=1.68u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 480 -200 0 0 {name=l17 lab=rb}
-C {lab_pin.sym} 520 -230 0 1 {name=l18 lab=p1}
+C {lab_pin.sym} 520 -230 0 1 {name=l18 lab=vdd}
 C {lab_pin.sym} 520 -200 0 1 {name=l19 lab=vdd}
-C {lab_pin.sym} 520 -170 0 1 {name=l20 lab=qb}
+C {lab_pin.sym} 520 -170 0 1 {name=l20 lab=p1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 -60 0 0 {name=M6 l=0.13u w=0.84u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 -60 0 0 {name=l21 lab=s}
 C {lab_pin.sym} 320 -90 0 1 {name=l22 lab=qb}
@@ -82,3 +82,15 @@ C {sg13g2_pr/cap_cpara.sym} 1300 -120 0 0 {name=C2 model=cparasitic C=2f spicepr
 C {lab_pin.sym} 1300 -150 0 1 {name=l51 lab=qb}
 C {lab_pin.sym} 1300 -90 0 1 {name=l52 lab=vss}
 T {wire estimate} 1200 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 100 0 0 {name=M13 l=4u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 480 100 0 0 {name=l53 lab=vdd}
+C {lab_pin.sym} 520 70 0 1 {name=l54 lab=n1}
+C {lab_pin.sym} 520 100 0 1 {name=l55 lab=vss}
+C {lab_pin.sym} 520 130 0 1 {name=l56 lab=vss}
+T {keeper, returns n1 to vss after the kick of M7 turning off} 560 80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -400 0 0 {name=M14 l=4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 980 -400 0 0 {name=l57 lab=vss}
+C {lab_pin.sym} 1020 -430 0 1 {name=l58 lab=vdd}
+C {lab_pin.sym} 1020 -400 0 1 {name=l59 lab=vdd}
+C {lab_pin.sym} 1020 -370 0 1 {name=l60 lab=p2}
+T {keeper, returns p2 to vdd after the kick of M9 turning off} 1060 -420 0 0 0.2 0.2 {}

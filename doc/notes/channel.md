@@ -28,6 +28,13 @@ Gate blocks the set of L1 at once, through set1 and through the clamp, but clear
 cells (sg13g2_dlygate4sd3_1, 1.5 ns at ff_hot and 2.4 ns at ss_cold). A photon detected just before gate rises
 therefore still gives a count pulse of at least about 1.5 ns, and a gate rising later in a count still ends it early.
 
+The own latch computes qb = !((s·!r) + q) and q = !(r + qb). In each series pull-up the device on the output
+side is the one whose gate changes last (q for qb, qb for q), so the edges of s and of the inverted reset reach only
+the inner node. Each inner node of a series stack that can float has a keeper, a 0.15 um / 4 um device with its gate
+at the opposite rail (M13 for the set stack, M14 for the reset pull-up), which returns it to its rail after the
+channel charge of the device that turns off has kicked it past that rail. The keepers are too weak to upset the
+reset dominance, and they carry current only while set and reset are asserted together.
+
 ## Design failures
 
 The first integration at tt never left the start-up gate window. The low-side latch of hlshift is set by edge
@@ -80,3 +87,13 @@ Every measure of a window now starts from a sentinel of 1 s, so a window that ne
 and gated_counts reads 1000 unless both armed photons of the bench are counted. The function bench's photon meant
 for the hold-off came 4 ns after a count with a short-range hold-off of 2.2 ns at ff, -20 C, 1.32 V, and fell in
 the reset. It now comes 4 ns into a long-range hold-off, which is at least 9.8 ns at every corner and crossing.
+
+At ff_hot with vq = 3.3 V, the outputs and inner nodes of the own latch went past the rails when it switched, and
+46 thin-oxide devices of the channel saw more than 1.45 V (`doc/stress.md`). The output armedb of L4 dipped below
+ground as the inverted reset fell, through the gate-drain capacitance of the pMOS that it turns on, because that
+pMOS sat at the output. With the pMOS gated by q at the output instead, the pMOS gates on armedb saw 1.50 V from
+their bodies against 1.58 V (43 devices over, `signoff sim signoff/bhiqa.toml function --corner ff_hot --at
+vq=3.3` with `tools/device_stress.py`). The keepers then took the set-stack devices of L1, L3 and L4 from 1.50 V
+to below 1.45 V, which left 41 devices over. Thirty of them are in the kit's delay cells, at most 1.51 V, and
+the other eleven reach at most 1.49 V.
+
