@@ -7,6 +7,8 @@ from .waveform import MeasurementError, crossing, integral, settling, value_at
 
 CTRLS = 0.6
 SETTLE_BAND = 0.05
+# the bench diode's cathode sits at breakdown plus vq - 0.5 V (benches/spad.spice)
+EXCESS_DROP = 0.5
 CONTROL_STEP = 0.005
 START_CONTROL_STEP = 0.1
 RAMP_START = 1e-9
@@ -240,14 +242,16 @@ def measure_quench_off(table, vdd, vq):
     reset = crossing(time, table["v(er)"], half, "rise", after=started)
     released = crossing(time, table["v(hold)"], half, "fall", after=reset)
     settled = settling(time, table["v(anode)"], -SETTLE_BAND, SETTLE_BAND, after=started)
+    biased = crossing(time, table["v(anode)"], vq - EXCESS_DROP, "fall", after=started)
     return {"nonoverlap": started - expired, "reset": reset - started, "arm": released - reset,
-            "discharge": settled - started}
+            "discharge": settled - started, "fall": biased - started}
 
 
 def quench_off(setup):
     """The channel from the end of a hold-off to armed, with the sense path's set gate and the hold-off cell
     replaced by sources. Measures Eq to Q3 (quench off, reported back, L3 set), Q3 to Er (the reset cell at
-    ctrlr = 0 V), Er to the clamp release, and Q3 to the anode within 50 mV of ground."""
+    ctrlr = 0 V), Er to the clamp release, Q3 to the anode within 50 mV of ground, and Q3 to the anode below
+    the bench diode's excess bias."""
     deck = setup.preamble("quench off and reset: Eq to armed") + supplies(setup) + f"""
 vphoton photon 0 0
 xspad anode cathode photon spad

@@ -108,6 +108,7 @@ def test_quench_off_and_reset():
     assert parts["reset"] == pytest.approx(1.5e-9, abs=2e-12)
     assert parts["arm"] == pytest.approx(0.4e-9, abs=2e-12)
     assert parts["discharge"] == pytest.approx(0.1e-9 + 0.2e-9 * np.log(50), abs=2e-12)
+    assert parts["fall"] == pytest.approx(0.1e-9 + 0.2e-9 * np.log(2.5 / 2.0), abs=2e-12)
 
 
 def test_quench_off_with_a_slow_discharge():

@@ -11,7 +11,7 @@ HOLDOFF = Holdoff(control=CONTROL, current=np.full(CONTROL.size, 6e-6), start_co
 
 
 def dead(**changes):
-    parts = dict(detect=0.6e-9, nonoverlap=1.2e-9, reset=1.5e-9, arm=0.4e-9, discharge=1.0e-9)
+    parts = dict(detect=0.6e-9, nonoverlap=1.2e-9, reset=1.5e-9, arm=0.4e-9, discharge=1.0e-9, fall=0.2e-9)
     parts.update(changes)
     return DeadTime(holdoff=HOLDOFF, **parts)
 
@@ -32,6 +32,20 @@ def test_parts_must_be_positive():
         dead(reset=0)
     with pytest.raises(ValueError):
         dead(detect=-1e-9)
+    with pytest.raises(ValueError):
+        dead(fall=0)
+
+
+def test_acceptance_ends_the_window_before_the_release():
+    assert dead().window == pytest.approx(1.7e-9)
+    assert dead().acceptance(0.3, "short") == pytest.approx((0.6 + 30.5 + 1.2 + 0.2) * 1e-9)
+    assert dead(discharge=3e-9).window == pytest.approx(2.8e-9)
+    assert dead(discharge=3e-9).acceptance(0.3, "long") == pytest.approx((0.6 + 130.5 + 1.2 + 0.2) * 1e-9)
+
+
+def test_anode_must_fall_before_the_release():
+    with pytest.raises(ValueError):
+        dead(fall=1.9e-9)
 
 
 def test_error_is_relative_to_the_transistors():

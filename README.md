@@ -109,7 +109,9 @@ the PSP model was not checked separately. The largest voltages across each devic
     make drc      # likewise lvs and pex: that check of each drawn cell's configuration
     make check    # what CI runs: netlists, layout, pytest, signoff run on every configuration, the pending list
 
-`make corners` and `make holdoff` run the channel and the hold-off bench at the three corners.
+`make corners` and `make holdoff` run the channel and the hold-off bench at the three corners. `make count_loss`
+runs the count-loss record outside CI (seeded Poisson trains and a photon in the longest reset, configured in
+`signoff/long/count_loss.toml`) and writes `doc/count_loss.md` with its plot.
 `python3 tools/device_stress.py RUN_FOLDER` reruns a sign-off run folder with every node saved and lists the largest
 voltage between the terminals of each MOS. `make doc/core.png` redraws the layout picture. The targets `datasheet` and `long` stop with a message until those
 parts exist.

@@ -65,8 +65,8 @@ term normally wins.
 
 ## Count loss
 
-The channel is a non-paralysable counter: a photon that arrives in dead time is lost and does not extend it. With
-the true photon rate n and the dead time τ, the counted rate m and its correction are
+In the plain non-paralysable form, a photon that arrives in dead time is lost and does not extend it. With the
+true photon rate n and the dead time τ, the counted rate m and its correction are
 
     m = n / (1 + n * τ)
     n = m / (1 - m * τ)
@@ -79,6 +79,47 @@ The dead time to use is the one that the model predicts for the ControlQ setting
     counted = measured_rate(40e6, 12.5e-9)
     photons = true_rate(counted, 12.5e-9)
 
+### Acceptance time and late counts
+
+The channel loses fewer photons than the plain form says. Once the reset has pulled the anode below the excess
+bias (vq - 0.5 V for the bench diode), the diode is above breakdown again, and a photon from then until the channel
+is armed starts an avalanche against the reset nMOS. The avalanche holds on until the reset ends, and the sense
+stage detects it as soon as the clamp releases, so the photon is counted late instead of lost. Two more parameters
+describe this:
+
+| symbol | meaning | measured in |
+|---|---|---|
+| τ_a | acceptance time, photon onset to the anode below vq - 0.5 V after the quench | model: τ_d - w, with w = max(T_reset + t_arm, t_discharge) - t_fall and t_fall from Q3 to the anode below vq - 0.5 V in `quench_off`. Transistors: each channel run |
+| δ | late-count delay | `late_count`, the channel at ControlQ 0 V, short range, with a second photon midway between τ_a and τ_d of the single-photon run |
+
+δ is defined so that the late count is the count of a prompt photon arriving δ after the end of the dead time:
+δ = (late count) - (prompt count delay of the first photon) - (clamp release). The cycle that follows a late count
+then starts at τ_d + δ, exactly as if a photon had arrived there, and its hold-off, reset and window are the usual
+ones. The window w does not depend on the hold-off, so τ_a follows every ControlQ setting and range with τ_d.
+
+Each counted photon starts a cycle. Photons in its first τ_a are lost. If a photon arrives in the window w = τ_d - τ_a
+(probability 1 - exp(-n w)), the next cycle starts at τ_d + δ, otherwise at τ_d plus an exponential wait of mean 1/n.
+The mean cycle and the counted rate are therefore
+
+    m = 1 / (τ_d + exp(-n w) / n + δ (1 - exp(-n w)))
+
+which is the plain form when w = 0. At 30 Mcounts/s, with τ_d = 8.8 ns, w = 1.8 ns and δ = -0.15 ns (tt, extracted
+core), it counts 4.3% more than the plain form. `tests/test_counting.py` checks the law against a seeded Monte Carlo
+of the same process (`replay`, 40000 cycles at each of four settings), which it matches within 1.2% where the plain
+form is 4% to 17% off.
+
+`late_counted_rate(n, τ_d, τ_a, δ)` evaluates the law and `late_true_rate(m, τ_d, τ_a, δ)` corrects a counted rate
+by inverting it with `scipy.optimize.brentq`. With δ > 0 the counted rate peaks at n* = (w + sqrt(w² + 4 δ w)) /
+(2 δ w) (`rate_peak`) and falls beyond it, so the correction returns the true rate below n*, and a counted rate at or
+above the peak raises `ValueError`. With δ ≤ 0 the law rises towards 1 / (τ_d + δ), and a counted rate at or above
+that raises `ValueError`. `replay(arrivals, τ_d, τ_a, δ)` passes given photon times through the process and returns
+the count times, each referred to the onset of an equivalent prompt photon, and with τ_a = τ_d it is the plain
+counter.
+
+The late-count delay changes little with the place of the photon in the window. At tt, photons 0.17 ns after τ_a
+and 0.2 ns before τ_d gave -0.150 ns against -0.156 ns midway (run once outside the bench with the bench's own
+deck). Counts from seeded Poisson trains on the extracted core are compared with both laws in `doc/count_loss.md`.
+
 ## Command bench
 
 `signoff sim signoff/bhiqa.toml model --corner CORNER` runs `python3 -m model.bench` once per corner. The bench
@@ -89,9 +130,12 @@ After the block runs it simulates the channel (`spice/bhiqa.spice` without its `
 `benches/harness.spice` and `benches/spad.spice`) at ControlQ 0 V and 0.6 V in both ranges. A gate window until
 10 ns starts the channel from a defined state and one photon arrives at 30 ns. The dead time is measured as in the
 channel testbench, from the photon edge to the later of the clamp (`xdut.hold`) falling and the anode settling
-within 50 mV of ground. Each run lasts 1.5 times the model's dead time plus 20 ns, so a channel that misses the model
-by more than half does not arm in the run and the bench fails, as it does when the channel is not armed at the
-photon. The time step is at most 0.2 ns, and the `quench_off` run uses 20 ps steps.
+within 50 mV of ground, and the acceptance time from the photon edge to the anode falling below vq - 0.5 V after
+it has passed 90% of vq. Each run lasts 1.5 times the model's dead time plus 20 ns, so a channel that misses the
+model by more than half does not arm in the run and the bench fails, as it does when the channel is not armed at
+the photon. A last run, `late_count`, repeats ControlQ 0 V in the short range with a second photon midway between
+the acceptance time and the dead time measured there, and measures δ. It fails unless that photon arrives inside
+the window and exactly one count follows each photon. The time step is at most 0.2 ns, and the `quench_off` run uses 20 ps steps.
 
 | figure | unit | meaning |
 |---|---|---|
@@ -102,6 +146,10 @@ photon. The time step is at most 0.2 ns, and the `quench_off` run uses 20 ps ste
 | start_charge_0mv_fc, start_charge_600mv_fc | fC | Q_start(ctrlq) |
 | holdoff_delay_ns, detect_ns, nonoverlap_ns, reset_ns, arm_ns, discharge_ns | ns | t_delay and the dead-time terms |
 | fixed_ns | ns | T_fixed |
+| fall_ns, window_ns | ns | t_fall and w |
+| model_acceptance_RANGE_MVmv_ns, transistor_acceptance_RANGE_MVmv_ns | ns | the four acceptance times |
+| acceptance_error_pct | % | worst of the four acceptance-time errors, printed only |
+| late_count_ns | ns | δ |
 
 The bench exits with status 1 and prints the reason on stderr when a run fails (an ngspice error or non-zero exit,
 a missing or garbled table) or when a figure cannot be measured (an edge that never comes, an anode that never
@@ -131,6 +179,8 @@ short range read within 1%. The cause has not been isolated.
 The model-agreement row compares the model with the channel, not with the requirement. A fault inside the hold-off
 cell moves the model's parameters and the channel together, so that row does not catch it. The hold-off rows do.
 
-ControlR is 0 V in every run. The reset time is not modelled against ControlR.
+ControlR is 0 V in every run. The reset time is not modelled against ControlR, and neither is the window w, which
+grows with the reset. The acceptance level vq - 0.5 V is the bench diode's, and a diode with another excess bias
+changes t_fall and w.
 
 Mismatch is not modelled. The bench runs the nominal sample of each corner.
