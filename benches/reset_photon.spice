@@ -39,12 +39,12 @@ meas tran late_charge integ @b.xspad.bavalanche[i] from=$&late_at to=125n
 meas tran reset_current find @b.xspad.bavalanche[i] at=$&middle
 let reset_ns = (reset_end - reset_at) * 1e9
 let photon_in_reset_ns = (late_at - reset_at) * 1e9
-let late_count_ns = (late_count_at - reset_end) * 1e9
+let count_after_reset_ns = (late_count_at - reset_end) * 1e9
 let normal_charge_pc = normal_charge * 1e12
 let reset_charge_pc = reset_charge * 1e12
 let late_charge_pc = late_charge * 1e12
 let reset_current_ma = reset_current * 1e3
 let charge_ratio = reset_charge / normal_charge
-print reset_ns photon_in_reset_ns late_count_ns reset_current_ma normal_charge_pc reset_charge_pc late_charge_pc charge_ratio
+print reset_ns photon_in_reset_ns count_after_reset_ns reset_current_ma normal_charge_pc reset_charge_pc late_charge_pc charge_ratio
 .endc
 .end

@@ -46,7 +46,7 @@ def checked_cycle(dead_time, acceptance, late):
 
 
 def window_loss(true_rate, window):
-    """1 - exp(-n w) and exp(-n w) / n, the second finite at n = 0 only as a limit."""
+    """Chance of a photon in the window, 1 - exp(-n w), and of none."""
     chance = -np.expm1(-true_rate * window)
     return chance, 1 - chance
 
