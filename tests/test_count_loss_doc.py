@@ -133,3 +133,11 @@ def test_main_writes_both_files_and_fails_on_a_failure(tmp_path):
     assert "None." in (root / "count_loss.md").read_text()
     assert count_loss_doc.main(arguments + ["--corners", "tt,ss_cold"]) == 1
     assert "model at ss_cold" in (root / "count_loss.md").read_text()
+
+
+def test_totals_over_the_trains(tmp_path):
+    record = collect(runs(tmp_path))
+    trains = [train for train in record.trains if train.corner == "tt"]
+    # with the transistor times (8.2 and 6.1 ns) the photon at 8 ns is late instead of prompt, and lost plainly
+    assert count_loss_doc.totals_row("tt", trains, record.parameters["tt"]) == ["tt", "6", "10", "10", "8", "6"]
+    assert count_loss_doc.totals_row("tt", trains, None)[2:] == ["no model"] * 4

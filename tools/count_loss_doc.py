@@ -180,6 +180,18 @@ def train_row(train, parameters):
     return cells
 
 
+def totals_row(corner, trains, parameters):
+    """Counts of every train of a corner against the replays, with the model's times and the transistors'."""
+    cells = [corner, str(sum(train.counts for train in trains))]
+    if parameters is None:
+        return cells + ["no model"] * 4
+    p = parameters
+    for dead, acceptance, late in ((p.dead, p.acceptance, p.late), (p.transistor_dead, p.transistor_acceptance, p.late),
+                                   (p.dead, p.dead, 0), (p.transistor_dead, p.transistor_dead, 0)):
+        cells.append(str(sum(replay(train.arrivals, dead, acceptance, late).size for train in trains)))
+    return cells
+
+
 def table(header, rows):
     lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
     return "\n".join(lines + ["| " + " | ".join(row) + " |" for row in rows])
@@ -234,6 +246,14 @@ def markdown(record, image):
                      "new law", "plain law", "replay, new law", "replay, plain law", "residual, new law, %",
                      "residual, plain law, %"],
                     [train_row(train, record.parameters.get(train.corner)) for train in record.trains]), "",
+              "Summed over the trains of each corner, the counts of the transistors and of the replays, with the "
+              "model's times and with the transistors' (dead time and acceptance time of the model bench's "
+              "channel run, the same late-count delay):", "",
+              table(["corner", "transistors", "new law, model", "new law, transistor times", "plain law, model",
+                     "plain law, transistor dead time"],
+                    [totals_row(corner, [train for train in record.trains if train.corner == corner],
+                                record.parameters.get(corner))
+                     for corner in record.corners if any(train.corner == corner for train in record.trains)]), "",
               f"![counted against true rate]({image})", ""]
 
     parts += ["## A photon in a long reset", "",
