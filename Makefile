@@ -79,15 +79,15 @@ doc/core.png: build/gds/.done tools/plot_layout.py
 model: netlists
 	$(SIM) model --corner tt,ss_cold,ff_hot -j 3
 
-# long record outside CI: the model bench and the count-loss runs at tt and ss_cold, then doc/count_loss.md and
-# its plot, which list every run that failed
+# long record outside CI: the model bench at the three corners and the count-loss runs at tt and ss_cold, then
+# doc/count_loss.md and its plot, which list every run that failed
 COUNT_LOSS := build/count_loss
 COUNT_LOSS_JOBS ?= 3
 COUNT_LOSS_RUNS := train_1m train_10m train_20m train_40m reset_photon
 
 count_loss: netlists layout
 	@status=0; \
-	$(SIM) model --corner tt,ss_cold -j $(COUNT_LOSS_JOBS) --out $(COUNT_LOSS)/model || status=1; \
+	$(SIM) model --corner tt,ss_cold,ff_hot -j $(COUNT_LOSS_JOBS) --out $(COUNT_LOSS)/model || status=1; \
 	signoff sim signoff/long/count_loss.toml $(COUNT_LOSS_RUNS) --corner tt,ss_cold -j $(COUNT_LOSS_JOBS) \
 	  --out $(COUNT_LOSS)/records || status=1; \
 	python3 tools/count_loss_doc.py $(COUNT_LOSS)/model $(COUNT_LOSS)/records doc/count_loss.md doc/count_loss.png \
