@@ -83,9 +83,9 @@ The dead time to use is the one that the model predicts for the ControlQ setting
 
 The channel loses fewer photons than the plain form says. Once the reset has pulled the anode below the excess
 bias (vq - 0.5 V for the bench diode), the diode is above breakdown again, and a photon from then until the channel
-is armed starts an avalanche against the reset nMOS. The avalanche holds on until the reset ends, and the sense
-stage detects it as soon as the clamp releases, so the photon is counted late instead of lost. Two more parameters
-describe this:
+is armed starts an avalanche. The reset nMOS holds the anode near ground against the avalanche current until the
+reset ends, and the sense stage detects the avalanche as soon as the clamp releases, so the photon is counted late
+instead of lost. Two parameters describe this besides the dead time τ_d (τ above):
 
 | symbol | meaning | measured in |
 |---|---|---|
