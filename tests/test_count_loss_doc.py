@@ -115,6 +115,8 @@ def test_record_lists_failed_runs(tmp_path):
     assert "| ss_cold | failed | failed |" in text
     assert "- reset_photon at ss_cold: no log" in text
     assert "At tt the photon passes 15.9 pC" in text and "an order of magnitude more than" in text
+    assert "At tt the replay of the new law with the model's parameters gives 10 counts against the 6" in text
+    assert "At ss_cold the replay" not in text
 
 
 def test_photon_times_must_match(tmp_path):

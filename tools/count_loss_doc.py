@@ -235,12 +235,16 @@ def markdown(record, image):
     parts += [table(["corner", "dead time, model / transistors", "acceptance time, model / transistors",
                      "window w", "late-count delay", "new law over plain law at 30 Mcounts/s"], rows), ""]
 
+    totals = [totals_row(corner, [train for train in record.trains if train.corner == corner],
+                         record.parameters.get(corner))
+              for corner in record.corners if any(train.corner == corner for train in record.trains)]
     parts += ["## Poisson trains", "",
               "Rates in Mcounts/s. The true rate is the photons of the train over its length, and the counted "
               "rate the count pulses (rises through vdd/2) over the same length. The laws are evaluated at the "
               "true rate. The replay columns pass the same photon times through the counting process of each "
               "law, which removes the statistical spread of a short train from the comparison. The residuals "
-              "are the corrected rate (the law inverted at the counted rate) over the true rate, less one.", "",
+              "are the corrected rate (the law inverted at the counted rate) over the true rate, less one, and hold the "
+              "spread of the train as well as the error of the law.", "",
               table(["corner", "set rate", "length, us", "photons", "counts", "true rate", "counted rate",
                      "new law", "plain law", "replay, new law", "replay, plain law", "residual, new law, %",
                      "residual, plain law, %"],
@@ -249,11 +253,13 @@ def markdown(record, image):
               "model's times and with the transistors' (dead time and acceptance time of the model bench's "
               "channel run, the same late-count delay):", "",
               table(["corner", "transistors", "new law, model", "new law, transistor times", "plain law, model",
-                     "plain law, transistor dead time"],
-                    [totals_row(corner, [train for train in record.trains if train.corner == corner],
-                                record.parameters.get(corner))
-                     for corner in record.corners if any(train.corner == corner for train in record.trains)]), "",
-              f"![counted against true rate]({image})", ""]
+                     "plain law, transistor dead time"], totals), ""]
+    sentences = [f"At {cells[0]} the replay of the new law with the model's parameters gives {cells[2]} counts "
+                 f"against the {cells[1]} of the transistors, and that of the plain law {cells[4]}."
+                 for cells in totals if cells[2] != "no model"]
+    if sentences:
+        parts += [" ".join(sentences), ""]
+    parts += [f"![counted against true rate]({image})", ""]
 
     parts += ["## A photon in a long reset", "",
               "`benches/reset_photon.spice` (in the same configuration) sets ControlR to vdd, the longest reset, "

@@ -103,8 +103,8 @@ The mean cycle and the counted rate are therefore
 
     m = 1 / (τ_d + exp(-n w) / n + δ (1 - exp(-n w)))
 
-which is the plain form when w = 0. At 30 Mcounts/s, with τ_d = 8.8 ns, w = 1.8 ns and δ = -0.15 ns (tt, extracted
-core), it counts 4.3% more than the plain form. `tests/test_counting.py` checks the law against a seeded Monte Carlo
+which is the plain form when w = 0. At 30 Mcounts/s it counts 4.3%, 6.1% and 3.2% more than the plain form with the
+model's parameters at tt, ss_cold and ff_hot (ControlQ 0 V, short range, table below). `tests/test_counting.py` checks the law against a seeded Monte Carlo
 of the same process (`replay`, 40000 cycles at each of four settings), which it matches within 1.2% where the plain
 form is 4% to 17% off.
 
@@ -173,6 +173,24 @@ schematic netlists of every cell (wire estimates included). One run takes 3.5 to
 The model reads short at every setting. The largest error is the long range at ControlQ 0 V. There the hold-off
 alone read 1.8% to 3.4% short against a transient of the cell on its own, run once outside the bench, while the
 short range read within 1%. The cause has not been isolated.
+
+The acceptance time and the late-count delay come from `make count_loss`, which runs `signoff sim signoff/bhiqa.toml
+model --corner tt,ss_cold,ff_hot` with the five drawn cells from their extractions (times in ns, model /
+transistors where both exist, ControlQ 0 V, short range).
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| dead time τ_d | 8.69 / 8.81 | 14.27 / 14.48 | 5.95 / 6.03 |
+| acceptance time τ_a | 6.92 / 7.03 | 11.43 / 11.62 | 4.72 / 4.79 |
+| t_fall | 0.484 | 0.853 | 0.322 |
+| window w | 1.769 | 2.841 | 1.228 |
+| late-count delay δ | -0.156 | +0.011 | -0.057 |
+| dead_time_error_pct, all four settings | 2.56 | 3.54 | 2.15 |
+| acceptance_error_pct, all four settings | 2.74 | 3.80 | 2.28 |
+
+The acceptance time reads short by about as much as the dead time, because both share the hold-off term. The late
+avalanche is detected about as fast as a prompt photon once the clamp releases, so δ stays within 0.16 ns of zero.
+The late_count run adds 17 to 20 s of one core to each corner, where the whole bench took 2.3 to 2.8 minutes.
 
 ## Limits
 
