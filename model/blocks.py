@@ -18,7 +18,8 @@ Q1_RISE = 10e-9
 EQ_RISE = 16e-9
 CHANNEL = "spice/bhiqa.spice"
 BENCH_NODES = {"0", "vdd", "vq", "vqd", "vql", "ctrls", "ctrlq", "ctrlr"}
-FRONT_END = ["xsense", "xs1", "xgatelate1", "xgatelate2", "xgatelate3", "xgatelate4", "xgatelate5", "xr1", "xl1", "xcount",
+GATE_LATE = [f"xgatelate{index}" for index in range(1, 19)]
+FRONT_END = ["xsense", "xs1", *GATE_LATE, "xr1", "xl1", "xcount",
              "xholdoff", "xactive", "xpass", "xidle", "xhold", "xrdrv", "xqdrv"]
 QUENCH_OFF_REPLACED = ["xgatebuf", "xrangebuf", "xs1", "xholdoff"]
 

@@ -18,12 +18,27 @@ xsense anode pass hold ctrls det vpass vqd vdd vss sense
 
 * L1: set by det while armed and gate low, reset by Q3 or the delayed gate. Gate blocks the set at once
 * but clears a count only about 1.5 ns later, so a photon just before gate rises still gives a full count.
+* The delay is a chain of the kit's shortest delay cells, because the internal nodes of the longer ones go about
+* 0.2 V past the rails at ff_hot.
 xs1 set1 det hold gated vdd vss sg13g2_nor3_1
-xgatelate1 gate_late1 gated vdd vss sg13g2_dlygate4sd3_1
-xgatelate2 gate_late2 gate_late1 vdd vss sg13g2_dlygate4sd3_1
-xgatelate3 gate_late3 gate_late2 vdd vss sg13g2_dlygate4sd3_1
-xgatelate4 gate_late4 gate_late3 vdd vss sg13g2_dlygate4sd3_1
-xgatelate5 gate_late gate_late4 vdd vss sg13g2_dlygate4sd3_1
+xgatelate1 gate_late1 gated vdd vss sg13g2_dlygate4sd1_1
+xgatelate2 gate_late2 gate_late1 vdd vss sg13g2_dlygate4sd1_1
+xgatelate3 gate_late3 gate_late2 vdd vss sg13g2_dlygate4sd1_1
+xgatelate4 gate_late4 gate_late3 vdd vss sg13g2_dlygate4sd1_1
+xgatelate5 gate_late5 gate_late4 vdd vss sg13g2_dlygate4sd1_1
+xgatelate6 gate_late6 gate_late5 vdd vss sg13g2_dlygate4sd1_1
+xgatelate7 gate_late7 gate_late6 vdd vss sg13g2_dlygate4sd1_1
+xgatelate8 gate_late8 gate_late7 vdd vss sg13g2_dlygate4sd1_1
+xgatelate9 gate_late9 gate_late8 vdd vss sg13g2_dlygate4sd1_1
+xgatelate10 gate_late10 gate_late9 vdd vss sg13g2_dlygate4sd1_1
+xgatelate11 gate_late11 gate_late10 vdd vss sg13g2_dlygate4sd1_1
+xgatelate12 gate_late12 gate_late11 vdd vss sg13g2_dlygate4sd1_1
+xgatelate13 gate_late13 gate_late12 vdd vss sg13g2_dlygate4sd1_1
+xgatelate14 gate_late14 gate_late13 vdd vss sg13g2_dlygate4sd1_1
+xgatelate15 gate_late15 gate_late14 vdd vss sg13g2_dlygate4sd1_1
+xgatelate16 gate_late16 gate_late15 vdd vss sg13g2_dlygate4sd1_1
+xgatelate17 gate_late17 gate_late16 vdd vss sg13g2_dlygate4sd1_1
+xgatelate18 gate_late gate_late17 vdd vss sg13g2_dlygate4sd1_1
 xr1 reset1 q3 gate_late vdd vss sg13g2_or2_1
 xl1 set1 reset1 q1 q1b vdd vss srlatch
 xcount count q1 vdd vss sg13g2_buf_2 $ x2: 50 fF off-cell load

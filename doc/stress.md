@@ -11,56 +11,67 @@ and the rest of the channel from its schematic. It was made by
 which reruns the deck's transient with every node saved. The last column adds up the time that any pair of the
 device spends over the limit in the 470 ns run, which holds about 15 switching events of each latch.
 
-The largest thick-oxide voltage is 3.415 V (the reset nMOS, gate to drain), below 3.6 V, and hlshift's nodes stay
-within 0.1 V of their rails. 41 of the 420 MOS exceed 1.45 V, all thin oxide. Thirty of them are in the kit's
-delay cells (sg13g2_dlygate4sd3_1, the five cells that delay the reset of L1 by Gate), whose own internal nodes
-go about 0.19 V past the rails, to at most 1.51 V. The other eleven reach at most 1.49 V: the pMOS gates on L4's
-armedb, which still dips below ground, a few kit gates and the range switch of the hold-off cell. These are listed
-as open in `signoff/pending`.
+The largest thick-oxide voltage is 3.416 V (the reset nMOS, gate to source), below 3.6 V, and hlshift's nodes stay
+within 0.1 V of their rails. 11 of the 524 MOS exceed 1.45 V, all thin oxide, by at most 45 mV: the pMOS gates on
+L4's armedb, which still dips below ground when the latch is reset, the keepers and reset pull-ups of L1 and L3,
+a few kit gates (xhold, xcommand, xr4, xreset2) and the range switch of the hold-off cell. They are listed as open
+in `signoff/pending`.
 
-The own latch was changed twice against this record, as `doc/notes/channel.md` describes. Before, 46 of 412
-devices were over, at most 1.58 V (L4's armedb 0.26 V below ground, and the floating middle node of each latch's
-set stack). With the pMOS gated by q at the output, 43 were over. With keepers on the inner nodes, 41 are over.
+Three changes were made against this record, each run as above:
+
+| change | MOS over 1.45 V | largest (V) |
+|---|---|---|
+| none (five sg13g2_dlygate4sd3_1 delay Gate into L1, own latch with the set and reset pMOS at the output) | 46 of 412 | 1.583 |
+| own latch with the pMOS gated by q at the output (`doc/notes/channel.md`) | 43 of 412 | 1.510 |
+| and keepers on the inner nodes of the latch's stacks | 41 of 420 | 1.510 |
+| and eighteen sg13g2_dlygate4sd1_1 in place of the five longer delay cells | 11 of 524 | 1.495 |
+
+The longer kit delay cells have long-channel inner stages whose slow nodes are kicked about 0.2 V past the rails
+through the gate-drain capacitance of the next stage. In a chain of each kind driven by a kit inverter at ff_hot,
+sg13g2_dlygate4sd3_1 reached -0.200 and 1.514 V, sg13g2_dlygate4sd2_1 -0.107 and 1.448 V, and
+sg13g2_dlygate4sd1_1 -0.072 and 1.404 V. Fourteen of the shortest gave 1.10 to 1.24 ns at ff_hot and 2.47 to
+2.86 ns at ss_cold in that chain, so the channel uses eighteen, and the narrowest count pulse in the gate bench is
+1.45 ns at ff_hot (`signoff sim signoff/bhiqa.toml gate --corner ff_hot,ss_cold`).
 
 | device | model | largest (V) | pair | limit (V) | over the limit (ps) |
 |---|---|---|---|---|---|
-| xdut.xgatelate2.xp2 | sg13_lv_pmos | 1.509 | gs | 1.45 | 652 |
-| xdut.xgatelate2.xp1 | sg13_lv_pmos | 1.509 | ds | 1.45 | 194 |
-| xdut.xgatelate4.xp2 | sg13_lv_pmos | 1.509 | gs | 1.45 | 668 |
-| xdut.xgatelate4.xp1 | sg13_lv_pmos | 1.509 | ds | 1.45 | 189 |
-| xdut.xgatelate3.xp2 | sg13_lv_pmos | 1.508 | gs | 1.45 | 667 |
-| xdut.xgatelate3.xp1 | sg13_lv_pmos | 1.508 | ds | 1.45 | 189 |
-| xdut.xgatelate5.xp2 | sg13_lv_pmos | 1.507 | gs | 1.45 | 659 |
-| xdut.xgatelate5.xp1 | sg13_lv_pmos | 1.507 | ds | 1.45 | 182 |
-| xdut.xgatelate4.xn2 | sg13_lv_nmos | 1.507 | gs | 1.45 | 622 |
-| xdut.xgatelate4.xn1 | sg13_lv_nmos | 1.507 | ds | 1.45 | 286 |
-| xdut.xgatelate5.xn2 | sg13_lv_nmos | 1.506 | gs | 1.45 | 646 |
-| xdut.xgatelate5.xn1 | sg13_lv_nmos | 1.506 | ds | 1.45 | 274 |
-| xdut.xgatelate2.xn2 | sg13_lv_nmos | 1.505 | gs | 1.45 | 664 |
-| xdut.xgatelate2.xn1 | sg13_lv_nmos | 1.505 | ds | 1.45 | 253 |
-| xdut.xgatelate3.xn2 | sg13_lv_nmos | 1.505 | gs | 1.45 | 677 |
-| xdut.xgatelate3.xn1 | sg13_lv_nmos | 1.505 | ds | 1.45 | 288 |
-| xdut.xgatelate1.xn2 | sg13_lv_nmos | 1.499 | gs | 1.45 | 539 |
-| xdut.xgatelate1.xn1 | sg13_lv_nmos | 1.499 | ds | 1.45 | 286 |
-| xdut.xgatelate1.xp2 | sg13_lv_pmos | 1.496 | gs | 1.45 | 640 |
-| xdut.xgatelate1.xp1 | sg13_lv_pmos | 1.496 | ds | 1.45 | 165 |
-| xdut.xhold.xn0 | sg13_lv_nmos | 1.491 | ds | 1.45 | 8446 |
+| xdut.xhold.xn0 | sg13_lv_nmos | 1.495 | ds | 1.45 | 8613 |
 | xdut.xholdoff.xm7 | sg13_lv_nmos | 1.489 | gd | 1.45 | 346 |
-| xdut.xl4.xm10 | sg13_lv_pmos | 1.485 | gb | 1.45 | 80 |
-| xdut.xpass.xp2 | sg13_lv_pmos | 1.485 | gb | 1.45 | 80 |
-| xdut.xcommand.xp1 | sg13_lv_pmos | 1.477 | ds | 1.45 | 293 |
-| xdut.xr4.xp1 | sg13_lv_pmos | 1.477 | ds | 1.45 | 1095 |
-| xdut.xgatelate5.xn3 | sg13_lv_nmos | 1.475 | gs | 1.45 | 451 |
-| xdut.xgatelate4.xn3 | sg13_lv_nmos | 1.475 | gs | 1.45 | 456 |
-| xdut.xgatelate4.xp3 | sg13_lv_pmos | 1.475 | gd | 1.45 | 424 |
-| xdut.xgatelate5.xp3 | sg13_lv_pmos | 1.475 | gd | 1.45 | 458 |
-| xdut.xgatelate3.xn3 | sg13_lv_nmos | 1.475 | gs | 1.45 | 494 |
-| xdut.xgatelate3.xp3 | sg13_lv_pmos | 1.475 | gd | 1.45 | 502 |
-| xdut.xgatelate2.xn3 | sg13_lv_nmos | 1.474 | gs | 1.45 | 484 |
-| xdut.xgatelate2.xp3 | sg13_lv_pmos | 1.474 | gd | 1.45 | 474 |
-| xdut.xgatelate1.xn3 | sg13_lv_nmos | 1.474 | gs | 1.45 | 513 |
-| xdut.xgatelate1.xp3 | sg13_lv_pmos | 1.473 | gd | 1.45 | 513 |
+| xdut.xl4.xm10 | sg13_lv_pmos | 1.487 | gb | 1.45 | 107 |
+| xdut.xpass.xp2 | sg13_lv_pmos | 1.487 | gb | 1.45 | 107 |
+| xdut.xcommand.xp1 | sg13_lv_pmos | 1.479 | ds | 1.45 | 297 |
+| xdut.xr4.xp1 | sg13_lv_pmos | 1.477 | ds | 1.45 | 1142 |
 | xdut.xreset2.xp2 | sg13_lv_pmos | 1.457 | ds | 1.45 | 1012 |
-| xdut.xl1.xm14 | sg13_lv_pmos | 1.453 | gd | 1.45 | 257 |
-| xdut.xl3.xm14 | sg13_lv_pmos | 1.452 | gd | 1.45 | 128 |
-| xdut.xl1.xm10 | sg13_lv_pmos | 1.452 | ds | 1.45 | 202 |
+| xdut.xl1.xm14 | sg13_lv_pmos | 1.454 | gd | 1.45 | 276 |
+| xdut.xl1.xm10 | sg13_lv_pmos | 1.453 | ds | 1.45 | 215 |
+| xdut.xl3.xm14 | sg13_lv_pmos | 1.452 | gd | 1.45 | 182 |
+| xdut.xl3.xm10 | sg13_lv_pmos | 1.450 | ds | 1.45 | 14 |
+| xdut.xset2.xp2 | sg13_lv_pmos | 1.448 | ds | 1.45 | 0 |
+| xdut.xl4.xm3 | sg13_lv_pmos | 1.433 | ds | 1.45 | 0 |
+| xdut.xreset2.xp1 | sg13_lv_pmos | 1.430 | gs | 1.45 | 0 |
+| xdut.xsense.x39 | sg13_lv_pmos | 1.427 | ds | 1.45 | 0 |
+| xdut.xcommand.xn0 | sg13_lv_nmos | 1.416 | ds | 1.45 | 0 |
+| xdut.xcommand.xn1 | sg13_lv_nmos | 1.416 | ds | 1.45 | 0 |
+| xdut.xset2.xn1 | sg13_lv_nmos | 1.416 | gb | 1.45 | 0 |
+| xdut.xl1.xm13 | sg13_lv_nmos | 1.414 | gd | 1.45 | 0 |
+| xdut.xl3.xm13 | sg13_lv_nmos | 1.414 | gd | 1.45 | 0 |
+| xdut.xl4.xm13 | sg13_lv_nmos | 1.414 | gd | 1.45 | 0 |
+| xdut.xl3.xm6 | sg13_lv_nmos | 1.410 | ds | 1.45 | 0 |
+| xdut.xl1.xm6 | sg13_lv_nmos | 1.409 | ds | 1.45 | 0 |
+| xdut.xholdoff.xm3 | sg13_lv_pmos | 1.408 | gs | 1.45 | 0 |
+| xdut.xactive.xp0 | sg13_lv_pmos | 1.407 | gs | 1.45 | 0 |
+| xdut.xlvlshift.x4 | sg13_lv_nmos | 1.405 | gd | 1.45 | 0 |
+| xdut.xlvlshift.x8 | sg13_lv_nmos | 1.405 | ds | 1.45 | 0 |
+| xdut.xr1.xn1 | sg13_lv_nmos | 1.404 | ds | 1.45 | 0 |
+| xdut.xr1.xn0 | sg13_lv_nmos | 1.404 | ds | 1.45 | 0 |
+| xdut.xr1.xn2 | sg13_lv_nmos | 1.404 | gs | 1.45 | 0 |
+| xdut.xrdrv.x7 | sg13_lv_nmos | 1.404 | ds | 1.45 | 0 |
+| xdut.xrdrv.x8 | sg13_lv_nmos | 1.404 | gd | 1.45 | 0 |
+| xdut.xsense.x43 | sg13_lv_pmos | 1.404 | ds | 1.45 | 0 |
+| xdut.xsense.x45 | sg13_lv_pmos | 1.404 | gd | 1.45 | 0 |
+| xdut.xset3.xp1 | sg13_lv_pmos | 1.404 | ds | 1.45 | 0 |
+| xdut.xrdrv.x5 | sg13_lv_pmos | 1.403 | gs | 1.45 | 0 |
+| xdut.xr1.xp2 | sg13_lv_pmos | 1.400 | gd | 1.45 | 0 |
+| xdut.xl4.xm6 | sg13_lv_nmos | 1.400 | ds | 1.45 | 0 |
+| xdut.xidle.xn0 | sg13_lv_nmos | 1.400 | ds | 1.45 | 0 |
+| xdut.xidle.xn1 | sg13_lv_nmos | 1.400 | ds | 1.45 | 0 |

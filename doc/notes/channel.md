@@ -24,9 +24,10 @@ off only after hlshift has reported it on, and the reset nMOS is turned on only 
 since that report. Every quench phase therefore ends in exactly one reset, however short the gate pulse that
 started it.
 
-Gate blocks the set of L1 at once, through set1 and through the clamp, but clears L1 only after five kit delay
-cells (sg13g2_dlygate4sd3_1, 1.5 ns at ff_hot and 2.4 ns at ss_cold). A photon detected just before gate rises
-therefore still gives a count pulse of at least about 1.5 ns, and a gate rising later in a count still ends it early.
+Gate blocks the set of L1 at once, through set1 and through the clamp, but clears L1 only after eighteen kit delay
+cells (sg13g2_dlygate4sd1_1). A photon detected just before gate rises therefore still gives a full count pulse,
+at least 1.45 ns wide at ff_hot and 3.45 ns at ss_cold in the gate bench, and a gate rising later in a count still
+ends it early.
 
 The own latch computes qb = !((s·!r) + q) and q = !(r + qb). In each series pull-up the device on the output
 side is the one whose gate changes last (q for qb, qb for q), so the edges of s and of the inverted reset reach only
@@ -96,4 +97,8 @@ their bodies against 1.58 V (43 devices over, `signoff sim signoff/bhiqa.toml fu
 vq=3.3` with `tools/device_stress.py`). The keepers then took the set-stack devices of L1, L3 and L4 from 1.50 V
 to below 1.45 V, which left 41 devices over. Thirty of them are in the kit's delay cells, at most 1.51 V, and
 the other eleven reach at most 1.49 V.
+
+The five longer kit delay cells (sg13g2_dlygate4sd3_1) first used for the Gate delay of L1 kicked their own inner
+nodes about 0.2 V past the rails at ff_hot, which put 30 of their devices over 1.45 V. Eighteen of the shortest
+delay cells give the same delay with their inner nodes within 0.08 V of the rails (`doc/stress.md`).
 
