@@ -9,7 +9,8 @@ CONFIG := signoff/bhiqa.toml
 SIM := signoff sim $(CONFIG)
 CORES ?= $(shell nproc)
 
-.PHONY: all netlists typ check signoff corners holdoff layout drc lvs pex model datasheet long clean
+.PHONY: all netlists typ check signoff corners holdoff layout drc lvs pex model datasheet long clean \
+  long_holdoff long_spread long_quench long_crossings long_crossings_blocks long_crossings_channel
 
 all: netlists
 
@@ -82,8 +83,49 @@ model: netlists
 datasheet:
 	@echo "make datasheet: the datasheet is not built yet"; exit 1
 
-long:
-	@echo "make long: the long records are not written yet"; exit 1
+# long records: sweeps too long for CI, written to doc/ with failures kept. Each generator runs even when its
+# simulation failed, records what it found, and exits 1 if any run gave no figure (make -k long runs them all).
+LONG := build/long
+LONG_JOBS ?= 3
+LONG_CORNERS := tt ss_cold ff_hot
+LONG_CROSSINGS := ss_hot_low ff_cold_high ff_hot_low ss_cold_bcs ff_hot_wcs
+LONG_VQ := 1.5 2.0 2.5 3.0 3.3
+SPREAD_SAMPLES := 300
+comma := ,
+space := $(empty) $(empty)
+HOLDOFF_SWEEP := signoff sim signoff/long/holdoff.toml holdoff_curves -j $(LONG_JOBS) --out $(LONG)/holdoff
+SPREAD_SIM := $(SIM) holdoff_30 --corner tt --samples $(SPREAD_SAMPLES) -j $(LONG_JOBS) --out $(LONG)/spread
+QUENCH_SIM := $(SIM) channel --corner $(subst $(space),$(comma),$(LONG_CORNERS)) \
+  --at vq=$(subst $(space),$(comma),$(LONG_VQ)) -j $(LONG_JOBS) --out $(LONG)/quench
+CROSSINGS_RUN := signoff run signoff/crossings.toml -j $(LONG_JOBS) --out $(LONG)/crossings
+CROSSINGS_SIM := signoff sim signoff/long/crossings.toml channel function -j $(LONG_JOBS) --out $(LONG)/crossings_channel
+
+long: count_loss long_holdoff long_spread long_quench long_crossings
+
+long_holdoff: netlists
+	-$(HOLDOFF_SWEEP)
+	python3 tools/long_records.py holdoff $(LONG)/holdoff doc/holdoff_curves.md doc/holdoff_curves.png \
+	  --corners $(LONG_CORNERS) $(LONG_CROSSINGS) --command "$(HOLDOFF_SWEEP)"
+
+long_spread: netlists
+	-$(SPREAD_SIM)
+	python3 tools/long_records.py spread $(LONG)/spread doc/holdoff_spread.md doc/holdoff_spread.png \
+	  --samples $(SPREAD_SAMPLES) --command "$(SPREAD_SIM)"
+
+long_quench: netlists layout
+	-$(QUENCH_SIM)
+	python3 tools/long_records.py quench $(LONG)/quench doc/quench_vq.md doc/quench_vq.png \
+	  --corners $(LONG_CORNERS) --vq $(LONG_VQ) --command "$(QUENCH_SIM)"
+
+long_crossings_blocks: netlists layout
+	-$(CROSSINGS_RUN)
+
+long_crossings_channel: netlists layout
+	-$(CROSSINGS_SIM)
+
+long_crossings: long_crossings_blocks long_crossings_channel
+	python3 tools/long_records.py crossings $(LONG)/crossings $(LONG)/crossings_channel doc/crossings.md \
+	  --corners $(LONG_CROSSINGS) --blocks-command "$(CROSSINGS_RUN)" --channel-command "$(CROSSINGS_SIM)"
 
 clean:
 	rm -rf build
