@@ -123,7 +123,7 @@ long_crossings_blocks: netlists layout
 long_crossings_channel: netlists layout
 	-$(CROSSINGS_SIM)
 
-long_crossings: long_crossings_blocks long_crossings_channel
+long_crossings: long_crossings_channel long_crossings_blocks
 	python3 tools/long_records.py crossings $(LONG)/crossings $(LONG)/crossings_channel doc/crossings.md \
 	  --corners $(LONG_CROSSINGS) --blocks-command "$(CROSSINGS_RUN)" --channel-command "$(CROSSINGS_SIM)"
 

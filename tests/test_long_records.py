@@ -234,9 +234,14 @@ def test_crossings_record(tmp_path):
     assert "| ss_hot_low | 0.600 | 0.050 | 0.060 | 0 | -0.070 | 2.00 | 2.20 | 15.00 | 5.00 | 25.00 |" in text
     assert "| ff_hot_low | 0.600 | 0.050 | 0.060 | 0 | -0.070 | not run |" in text
     assert "From `signoff run b`, verdict SIGNOFF PASS" in text
-    # a second run finds its regions again
+    # a bench that a stopped run never reached, written over the first pass's tables
+    for folder in (blocks / "spec" / "hlshift").iterdir():
+        (folder / "run.log").unlink()
+        folder.rmdir()
+    (blocks / "spec" / "hlshift").rmdir()
     assert long_records.main(["crossings", str(blocks), str(channel), str(document), "--corners", "ss_hot_low",
-                              "--blocks-command", "b", "--channel-command", "c"]) == 0
+                              "--blocks-command", "b", "--channel-command", "c"]) == 1
+    assert "| ss_hot_low | 0.600 | 0.050 | 0.060 | not run | not run | 2.00 |" in document.read_text()
     assert document.read_text().count("<!-- end of crossings-") == 2
 
 
@@ -249,7 +254,9 @@ def test_crossings_need_a_verdict_and_the_regions(tmp_path):
     assert long_records.main(arguments) == 1
     assert document.read_text() == DOCUMENT.replace("<!-- end of crossings-blocks -->", "")
     document.write_text(DOCUMENT)
+    assert long_records.main(arguments) == 0
     (blocks / "report.json").unlink()
     assert long_records.main(arguments) == 1
+    assert "From `b`, verdict missing (the run did not end)" in document.read_text()
     (blocks / "report.json").write_text("{}")
     assert long_records.main(arguments) == 1

@@ -59,12 +59,15 @@ class Run:
         return re.search(rf"^\s*{re.escape(name)}\s*=", self.text, re.MULTILINE) is not None
 
 
-def bench_runs(out, bench):
+def bench_runs(out, bench, required=True):
     """Every run folder of a bench under a signoff output folder, by name. A folder without a log is a run
-    that never ended, and keeps that as its problem."""
+    that never ended, and keeps that as its problem. A run of several benches that was stopped early may
+    lack some of them, which then have no runs unless required."""
     base = Path(out) / "spec" / bench
     if not base.is_dir():
-        raise RecordError(f"no runs of {bench} under {out}")
+        if required:
+            raise RecordError(f"no runs of {bench} under {out}")
+        return {}
     runs = {}
     for folder in sorted(path for path in base.iterdir() if path.is_dir()):
         run = Run(f"{bench}/{folder.name}")
@@ -380,14 +383,14 @@ def crossing_table(columns, sources, corners, problems):
     return lines
 
 
-def verdict(out):
+def verdict(out, problems):
+    """The run's verdict from its report, which signoff writes only when the run ends."""
     path = Path(out) / "report.json"
-    if not path.is_file():
-        raise RecordError(f"no report.json under {out}")
     try:
-        return json.loads(path.read_text())["verdict"]
-    except (ValueError, KeyError):
-        raise RecordError(f"{path}: no verdict") from None
+        return "SIGNOFF " + json.loads(path.read_text())["verdict"]
+    except (OSError, ValueError, KeyError, TypeError):
+        problems.append(f"{path}: no verdict")
+        return "missing (the run did not end)"
 
 
 def replace_region(text, name, lines):
@@ -402,10 +405,10 @@ def replace_region(text, name, lines):
 
 def crossings(arguments):
     problems = []
-    blocks = {bench: bench_runs(arguments.blocks, bench) for bench in {column[1] for column in BLOCK_COLUMNS}}
-    channel = {bench: bench_runs(arguments.channel, bench) for bench in ("channel", "function")}
-    channel["gate"] = bench_runs(arguments.blocks, "gate")
-    result = verdict(arguments.blocks)
+    blocks = {bench: bench_runs(arguments.blocks, bench, False) for bench in {column[1] for column in BLOCK_COLUMNS}}
+    channel = {bench: bench_runs(arguments.channel, bench, False) for bench in ("channel", "function")}
+    channel["gate"] = bench_runs(arguments.blocks, "gate", False)
+    result = verdict(arguments.blocks, problems)
 
     text = Path(arguments.document).read_text()
     text = replace_region(text, "crossings-channel", stamp(
@@ -413,11 +416,11 @@ def crossings(arguments):
         f"with the gate figures from `{arguments.blocks_command}`, extracted core")
         + crossing_table(CHANNEL_COLUMNS, channel, arguments.corners, problems) + [""])
     text = replace_region(text, "crossings-blocks", stamp(
-        "crossings-blocks", arguments.blocks_command, f"verdict SIGNOFF {result}, worst over vq where a bench "
+        "crossings-blocks", arguments.blocks_command, f"verdict {result}, worst over vq where a bench "
         "runs at several")
         + crossing_table(BLOCK_COLUMNS, blocks, arguments.corners, problems) + [""])
     Path(arguments.document).write_text(text)
-    print(f"signoff run of the crossings: SIGNOFF {result}")
+    print(f"signoff run of the crossings: {result}")
     return close(sorted(set(problems + [problem for source in (blocks, channel) for runs in source.values()
                                         for run in runs.values() for problem in run.problems])))
 

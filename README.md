@@ -108,11 +108,12 @@ the PSP model was not checked separately. The largest voltages across each devic
     make layout   # the drawn core: build/gds/CELL.gds, and build/own/CELL.spice for cells with an isolated p-well
     make drc      # likewise lvs and pex: that check of each drawn cell's configuration
     make check    # what CI runs: netlists, layout, pytest, signoff run on every configuration, the pending list
+    make -k long  # the long records, sweeps too long for CI, into doc/ (about two hours of one core)
 
 `make corners` and `make holdoff` run the channel and the hold-off bench at the three corners.
 `python3 tools/device_stress.py RUN_FOLDER` reruns a sign-off run folder with every node saved and lists the largest
-voltage between the terminals of each MOS. `make doc/core.png` redraws the layout picture. The targets `datasheet` and `long` stop with a message until those
-parts exist.
+voltage between the terminals of each MOS. `make doc/core.png` redraws the layout picture. The long records and
+their commands are listed in `doc/long.md`. The target `datasheet` stops with a message until the datasheet exists.
 
 ## Tools
 

@@ -1,0 +1,53 @@
+# Long records
+
+The long records are sweeps of the channel and of its hold-off cell that take too long for CI. `make long` runs
+them and writes their tables and plots into `doc/`. Each record's table is written by `tools/long_records.py` and
+names the command that made it in its first lines. A run that gave no figure stays in its table as failed (or as
+not run where its run folder is missing), and the generator then exits with status 1 once the table is written, so
+`make -k long` is used to get every record in one pass. The configurations that only the long records use are in
+`signoff/long/`, where CI, which runs every `signoff/*.toml`, does not pick them up. `LONG_JOBS` (3 by default)
+sets the ngspice runs at once, and the runs are written under `build/long/`.
+
+| record | target | command | written to | netlist |
+|---|---|---|---|---|
+| hold-off against ControlQ, both ranges, three corners and five crossings, transistors and model | `long_holdoff` | `signoff sim signoff/long/holdoff.toml holdoff_curves` | `doc/holdoff_curves.md`, `doc/holdoff_curves.png` | schematic hold-off cell |
+| hold-off spread at the 30 ns setting, 300 mismatch samples at tt | `long_spread` | `signoff sim signoff/bhiqa.toml holdoff_30 --corner tt --samples 300` | `doc/holdoff_spread.md`, `doc/holdoff_spread.png` | schematic hold-off cell |
+| quench edge and dead time against vq, three corners | `long_quench` | `signoff sim signoff/bhiqa.toml channel --corner tt,ss_cold,ff_hot --at vq=1.5,2.0,2.5,3.0,3.3` | `doc/quench_vq.md`, `doc/quench_vq.png` | extracted core |
+| crossings: block and gate benches, channel and function benches | `long_crossings` | `signoff run signoff/crossings.toml` and `signoff sim signoff/long/crossings.toml channel function` | tables in `doc/crossings.md` | extracted core |
+
+`make long` also depends on the count-loss record, target `count_loss`, which is not part of this tree yet, so
+until it is the four targets above are run by name.
+
+## Hold-off against ControlQ
+
+The command bench `tools/holdoff_sweep.py` first measures the model's parameters at the corner with the block runs
+of `model/blocks.py`, as the model bench does (see `doc/model.md`), and then simulates one hold-off cell for each
+ControlQ value, each with its own input inverter, range inverter and NOR2 load as in `benches/holdoff.spice`. The
+values run from 0 V to vdd in 0.1 V steps, in 0.05 V steps from 0.4 V to 1 V where the curve bends, and in steps of
+at most 0.1 V from 1 V to vdd. Each run lasts 1.5 times the longest hold-off that the model predicts for its cells
+plus 20 ns, so a cell that misses the model by more than half does not switch in the run. Its figure is then the
+run's length from the start, a lower bound, marked with > in the table and an open triangle in the plot. The cells
+of a range are split in two runs, those expected within a tenth of the longest hold-off and the rest, so that the
+fast cells are not carried through the microseconds of the ControlQ = vdd end.
+
+![hold-off against ControlQ](holdoff_curves.png)
+
+## Hold-off spread at the 30 ns setting
+
+`benches/holdoff_30.spice` with 300 mismatch samples at tt (fixed seeds, ControlQ 0.62 V, short range). Sigma is
+the sample standard deviation (n - 1), as signoff takes it for the spread row.
+
+![hold-off spread](holdoff_spread.png)
+
+## Quench edge and dead time against vq
+
+The channel bench at vq 1.5, 2.0, 2.5, 3.0 and 3.3 V. The bench diode's excess bias follows vq - 0.5 V through
+`cathode_v` in `benches/spad.spice`, as in the function rows at other vq. The five drawn cells are simulated from
+their extractions. The dashed lines in the plot are the limits of the dead-time and quench-edge rows, which the
+specification sets at vq = 2.5 V.
+
+![quench edge and dead time against vq](quench_vq.png)
+
+## Crossings
+
+The tables are in `doc/crossings.md`.
