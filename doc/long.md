@@ -32,12 +32,23 @@ fast cells are not carried through the microseconds of the ControlQ = vdd end.
 
 ![hold-off against ControlQ](holdoff_curves.png)
 
+Every cell switched within its run at all eight corners, so no figure in `doc/holdoff_curves.md` is a lower bound.
+Over the 308 points the model reads 0.961 to 1.009 times the transistors. It reads short by more than 2% in three
+places: the short range between strong and weak inversion of the charging pMOS (ControlQ 0.4 to 0.55 V, 0.961 at
+ss_cold_bcs), the long range at ControlQ 0 V (0.962 at ss_cold_bcs, 0.965 at ss_cold), and the short range at the
+floor end of the three 85 C corners with ff devices (0.964 at ff_hot_low, ControlQ = vdd). Where the floor sets the
+long range it agrees within 0.1%. The shortest hold-offs at ControlQ = vdd are those of ff_cold_high, 606 ns in the
+short range and 3084 ns in the long range, and the longest those of ss_hot_low, 1845 ns and 8903 ns.
+
 ## Hold-off spread at the 30 ns setting
 
 `benches/holdoff_30.spice` with 300 mismatch samples at tt (fixed seeds, ControlQ 0.62 V, short range). Sigma is
 the sample standard deviation (n - 1), as signoff takes it for the spread row.
 
 ![hold-off spread](holdoff_spread.png)
+
+All 300 samples switched. The mean is 29.95 ns, sigma over mean 2.14%, and the samples range from 27.88 ns to
+31.62 ns, against 30.10 ns and 2.10% from the 30 samples of the specification's rows.
 
 ## Quench edge and dead time against vq
 
@@ -47,6 +58,12 @@ their extractions. The dashed lines in the plot are the limits of the dead-time 
 specification sets at vq = 2.5 V.
 
 ![quench edge and dead time against vq](quench_vq.png)
+
+Both figures fall as vq rises, and both are worst at ss_cold and vq = 1.5 V, with a quench edge of 2.43 ns and a
+dead time of 14.94 ns. The second table of `doc/quench_vq.md` holds the other figures of the channel bench. Two
+project rows that are judged at vq = 2.5 V only are exceeded at vq = 1.5 V at ss_cold: onset to quench gate reads
+1.56 ns against at most 1.2 ns (1.26 ns at vq = 2.0 V), and the vq charge ratio reads 1.545 against at most 1.5.
+`signoff sim` ends with status 1 for that reason, and the table keeps the figures.
 
 ## Crossings
 

@@ -126,6 +126,12 @@ The model reads short at every setting. The largest error is the long range at C
 alone read 1.8% to 3.4% short against a transient of the cell on its own, run once outside the bench, while the
 short range read within 1%. The cause has not been isolated.
 
+The long record `doc/holdoff_curves.md` (`make long_holdoff`, see `doc/long.md`) compares the hold-off alone, model
+against the schematic cell, from ControlQ 0 V to vdd in both ranges at the three corners and the five crossings.
+There the model reads 0.961 to 1.009 times the transistors. It reads short by more than 2% between strong and weak
+inversion of the charging pMOS, in the long range at ControlQ 0 V, and at the floor end of the short range at the
+85 C corners with ff devices.
+
 ## Limits
 
 The model-agreement row compares the model with the channel, not with the requirement. A fault inside the hold-off
