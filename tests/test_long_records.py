@@ -242,6 +242,12 @@ def test_crossings_record(tmp_path):
     assert long_records.main(["crossings", str(blocks), str(channel), str(document), "--corners", "ss_hot_low",
                               "--blocks-command", "b", "--channel-command", "c"]) == 1
     assert "| ss_hot_low | 0.600 | 0.050 | 0.060 | not run | not run | 2.00 |" in document.read_text()
+    # a later run of the missing bench stands in for it
+    write_run(tmp_path / "rest", "hlshift", "ss_hot_low", "mismatch = 2\nlow_min_v = -0.08\n")
+    write_run(tmp_path / "rest", "rdrv", "ss_hot_low", "discharge_ns = 9\n")
+    assert long_records.main(["crossings", f"{blocks},{tmp_path / 'rest'}", str(channel), str(document),
+                              "--corners", "ss_hot_low", "--blocks-command", "b", "--channel-command", "c"]) == 0
+    assert "| ss_hot_low | 0.600 | 0.050 | 0.060 | 2 | -0.080 | 2.00 |" in document.read_text()
     assert document.read_text().count("<!-- end of crossings-") == 2
 
 

@@ -383,6 +383,16 @@ def crossing_table(columns, sources, corners, problems):
     return lines
 
 
+def first_runs(outs, bench):
+    """The runs of a bench from the first output folder that has any. Later folders stand in for benches that
+    a stopped run never reached."""
+    for out in outs:
+        runs = bench_runs(out, bench, False)
+        if runs:
+            return runs
+    return {}
+
+
 def verdict(out, problems):
     """The run's verdict from its report, which signoff writes only when the run ends."""
     path = Path(out) / "report.json"
@@ -405,10 +415,10 @@ def replace_region(text, name, lines):
 
 def crossings(arguments):
     problems = []
-    blocks = {bench: bench_runs(arguments.blocks, bench, False) for bench in {column[1] for column in BLOCK_COLUMNS}}
+    blocks = {bench: first_runs(arguments.blocks, bench) for bench in {column[1] for column in BLOCK_COLUMNS}}
     channel = {bench: bench_runs(arguments.channel, bench, False) for bench in ("channel", "function")}
-    channel["gate"] = bench_runs(arguments.blocks, "gate", False)
-    result = verdict(arguments.blocks, problems)
+    channel["gate"] = first_runs(arguments.blocks, "gate")
+    result = verdict(arguments.blocks[0], problems)
 
     text = Path(arguments.document).read_text()
     text = replace_region(text, "crossings-channel", stamp(
@@ -452,7 +462,8 @@ def main(argv=None):
     supply.add_argument("--command", required=True)
 
     crossing = commands.add_parser("crossings")
-    crossing.add_argument("blocks")
+    crossing.add_argument("blocks", type=lambda text: text.split(","),
+                          help="the crossings run, then other output folders for benches it lacks, with commas")
     crossing.add_argument("channel")
     crossing.add_argument("document")
     crossing.add_argument("--corners", nargs="+", default=CROSSINGS)

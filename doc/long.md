@@ -67,4 +67,24 @@ project rows that are judged at vq = 2.5 V only are exceeded at vq = 1.5 V at ss
 
 ## Crossings
 
-The tables are in `doc/crossings.md`.
+The tables are in `doc/crossings.md`. The channel and function benches passed at all five crossings (no count
+error), but the onset to the quench gate reads 1.22 ns at ss_hot_low against the 1.2 ns that the project row sets
+at the corners. The signoff run of `signoff/crossings.toml` ended with SIGNOFF FAIL only because its three hlshift
+runs at ff_hot_wcs were stopped, as below.
+
+## Last run
+
+Every record was run on 21 December 2026 with `LONG_JOBS = 3`, one target after another, from 11:01 to 11:51 UTC.
+
+| target | ran | result |
+|---|---|---|
+| `long_holdoff` | 11:01 to 11:02 | all 8 corners, every output switched |
+| `long_spread` | 11:02 to 11:03 | all 300 samples |
+| `long_quench` | 11:03 to 11:05 | all 15 runs; `signoff sim` exits 1 for the rows exceeded at vq = 1.5 V |
+| `long_crossings` | 11:05 to 11:51 | channel and function: all 10 runs. `signoff run signoff/crossings.toml`: every run but hlshift at ff_hot_wcs |
+
+Not run: hlshift at ff_hot_wcs (vq 1.5, 2.5 and 3.3 V). Each hlshift run takes about 7.5 minutes of one core, and
+those three were stopped after they had started at 11:47 UTC, so that every simulation ended before 12:00 UTC. They
+show as failed in `doc/crossings.md`, and the crossings run's verdict is SIGNOFF FAIL for that reason alone.
+`make -k long` was not run as one command, because its `count_loss` prerequisite is not in this tree. Each of the
+four targets was run by name.
