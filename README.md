@@ -108,7 +108,7 @@ the PSP model was not checked separately. The largest voltages across each devic
     make layout   # the drawn core: build/gds/CELL.gds, and build/own/CELL.spice for cells with an isolated p-well
     make drc      # likewise lvs and pex: that check of each drawn cell's configuration
     make check    # what CI runs: netlists, layout, pytest, signoff run on every configuration, the pending list
-    make -k long  # the long records, sweeps too long for CI, into doc/ (about two hours of one core)
+    make -k long  # the long records, sweeps too long for CI, into doc/ (about 50 minutes on 3 cores)
 
 `make corners` and `make holdoff` run the channel and the hold-off bench at the three corners.
 `python3 tools/device_stress.py RUN_FOLDER` reruns a sign-off run folder with every node saved and lists the largest
