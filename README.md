@@ -108,12 +108,14 @@ the PSP model was not checked separately. The largest voltages across each devic
     make model    # the model bench at the three corners, then its parameters and agreement as a table
     make datasheet  # the electrical tables of doc/datasheet.md from the last run in build/signoff/bhiqa
     make check    # what CI runs: netlists, layout, pytest, signoff run on every configuration, the pending list
+    make -k long  # the long records, sweeps too long for CI, into doc/ (about 50 minutes on 3 cores)
 
 `make corners` and `make holdoff` run the channel and the hold-off bench at the three corners. `make count_loss`
 runs the count-loss record outside CI (seeded Poisson trains and a photon in the longest reset, configured in
 `signoff/long/count_loss.toml`) and writes `doc/count_loss.md` with its plot.
 `python3 tools/device_stress.py RUN_FOLDER` reruns a sign-off run folder with every node saved and lists the largest
-voltage between the terminals of each MOS. `make doc/core.png` redraws the layout picture.
+voltage between the terminals of each MOS. `make doc/core.png` redraws the layout picture. The long records and
+their commands (`make long`) are listed in `doc/long.md`.
 
 ## Tools
 

@@ -127,6 +127,39 @@ Rows of the project, from the same run.
 | function_vq | the whole-channel photon train at the ends of the quench supply range, bench diode excess bias vq - 0.5 V | at most 0 | 0 | 0 | 0 | counts | extracted hlshift, lvlshift, qdrv, rdrv, sense |
 <!-- end project rows -->
 
+## Count loss and its correction
+
+A photon in the first part of the dead time is lost. Once the reset has pulled the anode below the excess bias,
+the diode is above breakdown again, and a photon until the channel is armed is counted late, when the clamp
+releases, instead of lost. The counted rate m at a true rate n is therefore
+
+    m = 1 / (τd + exp(-n w) / n + δ (1 - exp(-n w)))
+
+with the dead time τd, the window w = τd - τa between the acceptance time τa and the dead time, and the late-count
+delay δ. With w = 0 it is the plain non-paralysable form m = n / (1 + n τd). `model.counting.late_true_rate`
+corrects a counted rate by inverting the law, and `doc/model.md` describes both.
+
+| parameter, ControlQ 0 V, short range | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| dead time τd, model / transistors (ns) | 8.69 / 8.81 | 14.27 / 14.48 | 5.95 / 6.03 |
+| acceptance time τa, model / transistors (ns) | 6.92 / 7.03 | 11.43 / 11.62 | 4.72 / 4.79 |
+| late-count delay δ (ns) | -0.156 | +0.011 | -0.057 |
+| counted rate at 30 Mcounts/s over that of the plain form | +4.3% | +6.1% | +3.2% |
+
+On seeded Poisson trains of 5 us at up to 40 Mcounts/s with the extracted core, the law replayed on the same photon
+times gives 289 counts against the 290 of the transistors at tt and 261 against 261 at ss_cold, where the plain
+form gives 280 and 246. Corrected with the law, the counted rate of the 40 Mcounts/s train is 3.6% (tt) and 4.6%
+(ss_cold) above its true rate, against 11.3% and 17.3% with the plain form, a residual that mostly holds the
+spread of a 194-photon train. The figures and `count_loss.png` are from `make count_loss`, tabled in
+`doc/count_loss.md`.
+
+![counted against true rate](count_loss.png)
+
+A photon early in a long reset (ControlR at vdd) holds 1.2 to 1.8 mA in the diode against the reset nMOS until the
+reset ends. That is 15.9 pC at tt and 16.5 pC at ss_cold, 14 times the charge of a normal avalanche, and it adds
+to the afterpulsing of the diode. The channel does not end the reset early when that happens, so a system that
+needs a low afterpulsing probability should keep ControlR low.
+
 ## Power
 
 Logic power is the power of both 1.2 V domains, every supply pin but vq, with the channel counting a periodic

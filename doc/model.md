@@ -192,6 +192,12 @@ The acceptance time reads short by about as much as the dead time, because both 
 avalanche is detected about as fast as a prompt photon once the clamp releases, so δ stays within 0.16 ns of zero.
 The late_count run adds 17 to 20 s of one core to each corner, where the whole bench took 2.3 to 2.8 minutes.
 
+The long record `doc/holdoff_curves.md` (`make long_holdoff`, see `doc/long.md`) compares the hold-off alone, model
+against the schematic cell, from ControlQ 0 V to vdd in both ranges at the three corners and the five crossings.
+There the model reads 0.961 to 1.009 times the transistors. It reads short by more than 2% between strong and weak
+inversion of the charging pMOS, in the long range at ControlQ 0 V, and at the floor end of the short range at the
+85 C corners with ff devices.
+
 ## Limits
 
 The model-agreement row compares the model with the channel, not with the requirement. A fault inside the hold-off
