@@ -63,7 +63,8 @@ turned off and the sense clamp is released. The two thick-oxide switches therefo
 
 ![one cycle at tt](channel_cycle.png)
 
-The plot shows one cycle at tt with the shortest hold-off and reset (`make typ`).
+The plot shows one cycle at tt with the shortest hold-off and reset, the drawn core extracted (`make typ` at
+commit 413c629, dead time 8.86 ns, quench edge 1.35 ns).
 
 A photon during the hold-off meets a diode below breakdown and is not counted. A photon during the reset, once
 the anode is below the excess bias, starts an avalanche against the reset nMOS and is counted once, late, when the
@@ -126,6 +127,21 @@ Rows of the project, from the same run.
 | count_width | narrowest count pulse above 90% of vdd, photons up to 2 ns before a Gate rise included | at least 1 | 1.619 | 2.432 | 1.523 | ns | extracted hlshift, lvlshift, qdrv, rdrv, sense |
 | function_vq | the whole-channel photon train at the ends of the quench supply range, bench diode excess bias vq - 0.5 V | at most 0 | 0 | 0 | 0 | counts | extracted hlshift, lvlshift, qdrv, rdrv, sense |
 <!-- end project rows -->
+
+## Hold-off
+
+ControlQ sets the hold-off from about 2.3 to 6 ns at 0 V up to several hundred nanoseconds at vdd in the short
+range, and from about 11 to 26 ns up to several microseconds in the long range. The curve is steepest between
+0.5 and 0.9 V, where the charging pMOS leaves strong inversion, and the ControlQ = vdd end is set by the cell's
+leakage floor. The plot shows the schematic hold-off cell (dots) and the model (lines) at the three corners and the
+five crossings of the operating range, from `make long_holdoff` (`doc/holdoff_curves.md`). Over the 308 points the
+model reads 0.961 to 1.009 times the transistors.
+
+![hold-off against ControlQ](holdoff_curves.png)
+
+The hold-off at the 30 ns setting (ControlQ = 0.62 V, short range, tt) has a mean of 29.95 ns and a sigma over mean
+of 2.14% over 300 mismatch samples, from 27.88 to 31.62 ns (`make long_spread`, `doc/holdoff_spread.md`). The
+hold-off is untrimmed, so a system that needs it closer than that sets ControlQ per channel.
 
 ## Count loss and its correction
 
