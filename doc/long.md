@@ -72,8 +72,8 @@ project rows that are judged at vq = 2.5 V only are exceeded at vq = 1.5 V at ss
 
 The tables are in `doc/crossings.md`. The channel and function benches passed at all five crossings (no count
 error), but the onset to the quench gate reads 1.22 ns at ss_hot_low against the 1.2 ns that the project row sets
-at the corners. The signoff run of `signoff/crossings.toml` ended with SIGNOFF FAIL only because its three hlshift
-runs at ff_hot_wcs were stopped, as below.
+at the corners. The block table of `doc/crossings.md` is from the crossings run of CI on a fresh clone of
+commit 44a3b5e, which ended SIGNOFF PASS with hlshift at every crossing, and the channel table from the run below.
 
 ## Last run
 
@@ -86,8 +86,12 @@ Every record was run on 21 December 2026 with `LONG_JOBS = 3`, one target after 
 | `long_quench` | 11:03 to 11:05 | all 15 runs; `signoff sim` exits 1 for the rows exceeded at vq = 1.5 V |
 | `long_crossings` | 11:05 to 11:51 | channel and function: all 10 runs. `signoff run signoff/crossings.toml`: every run but hlshift at ff_hot_wcs |
 
-Not run: hlshift at ff_hot_wcs (vq 1.5, 2.5 and 3.3 V). Each hlshift run takes about 7.5 minutes of one core, and
-those three were stopped after they had started at 11:47 UTC, so that every simulation ended before 12:00 UTC. They
-show as failed in `doc/crossings.md`, and the crossings run's verdict is SIGNOFF FAIL for that reason alone.
-`make -k long` was not run as one command, because its `count_loss` prerequisite is not in this tree. Each of the
-four targets was run by name.
+The crossings run of that pass stopped hlshift at ff_hot_wcs (vq 1.5, 2.5 and 3.3 V) so that every simulation
+ended before 12:00 UTC, and its verdict was SIGNOFF FAIL for that reason alone. The block table was then written
+from the CI run above, with the command
+
+    python3 tools/long_records.py crossings CI_RUN/build/signoff/crossings build/long/crossings_channel doc/crossings.md \
+      --corners ss_hot_low ff_cold_high ff_hot_low ss_cold_bcs ff_hot_wcs ...
+
+`make -k long` was not run as one command. `count_loss` ran from 11:00 to 11:21 UTC in its own tree, and the
+four other targets were run by name.

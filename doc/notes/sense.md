@@ -110,7 +110,7 @@ Start-up is the time from the start of the vdd ramp until vpass stays within 5% 
 under test with both supplies together, and for two copies (pass on, anode at ground) whose second supply ramps
 100 ns after the first. The overshoot is the worst of the three. The two copies now run in their own deck,
 `benches/sense_startup.spice` (600 ns), because four free-running pumps in one deck set the time step for all of
-them. At tt that deck gives 94.0 ns (vdd first) and 56.2 ns (vq first), as the shared deck did, and the train deck
+them. No row uses it, so `signoff run` leaves it out and it runs by `signoff sim signoff/bhiqa.toml sense_startup`. At tt that deck gives 94.0 ns (vdd first) and 56.2 ns (vq first), as the shared deck did, and the train deck
 alone gives a train margin within 0.5 mV of its former figure in a quarter of the time.
 
 | corner | vq (V) | train_margin_v (V) | idle vpass (V) | lowest vpass (V) | idle ripple (mV) | idle power (uW) | start-up, together (ns) | vdd first (ns) | vq first (ns) | overshoot (mV) |
