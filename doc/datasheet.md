@@ -55,8 +55,8 @@ vq.
 | reset | on | off | on | held | low | the reset delay expires and the anode is at ground |
 | gated | off | on | off | held | low | gate falls, then one reset |
 
-The avalanche lifts the anode to about the excess bias through the pass switch and the sense resistor. The sense
-inverter trips, latch L1 sets, the count rises and the quench pMOS is turned on, which finishes the swing to vq and
+The avalanche current, which flows to ground through the pass switch and the sense resistor, lifts the anode towards
+the excess bias. The sense inverter trips, latch L1 sets, the count rises and the quench pMOS is turned on, which finishes the swing to vq and
 holds the diode below breakdown. After the hold-off the quench pMOS turns off, the high-to-low translator reports it
 off, and only then does the reset nMOS pull the anode to ground. The channel is armed again once the reset nMOS has
 turned off and the sense clamp is released. The two thick-oxide switches therefore never conduct together.
