@@ -134,10 +134,11 @@ def main(argv):
     try:
         measured = values(run / "spec" / "values.csv")
         text = sheet.read_text()
-        locked_names = {row["name"] for row in rows(locked)}
+        locked_rows = rows(locked)
+        locked_names = {row["name"] for row in locked_rows}
         own = [row for row in rows(project) if row["name"] not in locked_names]
         notice = NOTICE.format(run=run)
-        text = replace(text, "specification rows", [notice, ""] + table(run, rows(locked), measured))
+        text = replace(text, "specification rows", [notice, ""] + table(run, locked_rows, measured))
         text = replace(text, "project rows", [notice, ""] + table(run, own, measured))
     except (DatasheetError, OSError) as problem:
         print(f"datasheet: {problem}", file=sys.stderr)

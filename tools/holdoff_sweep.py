@@ -3,6 +3,7 @@ import sys
 import numpy as np
 
 from model import blocks, spice
+from model.bench import report
 from model.holdoff import SPANS
 from model.waveform import MeasurementError, crossing, crossings
 
@@ -83,10 +84,6 @@ def sweep(setup, holdoff, span, ctrls):
         for index, result in zip(members, measure(table, len(members), setup.vdd)):
             results[index] = result
     return expected, results
-
-
-def report(name, value):
-    print(f"{name} = {value:.6g}", flush=True)
 
 
 def main():
