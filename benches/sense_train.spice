@@ -19,41 +19,36 @@ vheld_pass held_pass 0 pwl(0 0 2n {vdd} 300n {vdd} 300.1n 0)
 vhold_n hold_n held_hold 0 pulse({vdd} 0 451n 0.1n 0.1n 8.9n 100n)
 vheld_hold held_hold 0 pwl(0 0 2n {-vdd} 300n {-vdd} 300.1n 0)
 vlift lift_gate 0 pulse({vq} 0 451.5n 0.2n 0.2n 4.8n 100n)
-vreset reset_gate held_reset pulse(0 {vdd} 457n 0.1n 0.1n 2.4n 100n)
-vheld_reset held_reset 0 pwl(0 0 2n {vdd} 300n {vdd} 300.1n 0)
+vreset reset_gate held_reset pulse(0 {vdd} 457n 0.1n 0.1n 2.4n 100n 10)
+vheld_reset held_reset trip_gate pwl(0 0 2n {vdd} 300n {vdd} 300.1n 0)
+vtrip_gate trip_gate 0 pwl(0 0 1365n 0 1365.1n 3.3 1452n 3.3 1452.1n 0)
 xpassdrive pass pass_n vdd 0 sg13g2_inv_1
 xholddrive hold hold_n vdd 0 sg13g2_inv_1
 
 xspad anode cathode photon spad
 canode anode 0 0.2p
 xlift anode lift_gate vqd vqd sg13_hv_pmos w=4u l=0.45u ng=1 m=1
-xreset anode reset_gate 0 0 sg13_hv_nmos w=4u l=0.45u ng=1 m=1
+xreset anode reset_gate forced 0 sg13_hv_nmos w=4u l=0.45u ng=1 m=1
+
+* after the train the reset nMOS walks the anode from 0.15 V to 0.5 V and back through its source, with the
+* clamp released, for the trip point of det
+vforce forced 0 pwl(0 0 1370n 0 1371n 0.15 1411n 0.5 1451n 0.15 1452n 0)
 
 vdut vdd vdd_dut 0
 xdut anode pass hold ctrls det vpass vqd vdd_dut 0 sense
 xdetload set1 det hold vdd 0 sg13g2_nor2_1
 
-* second copy for the trip point, its anode forced up and back down over 260 ns and its vpass held by the
-* bench. The trip point is the mean of the sense node at the fall and at the rise of det, which cancels the
-* delay of det.
-vforce forced 0 pwl(0 0 20n 0 150n 1.2 280n 0)
-vtrip_vpass trip_vpass 0 pwl(0 0 2n {vdd + 0.8})
-vtrip_pass_n trip_pass_n 0 0
-vtrip_hold_n trip_hold_n 0 pwl(0 0 2n {vdd})
-xtrippassdrive trip_pass trip_pass_n vdd 0 sg13g2_inv_1
-xtripholddrive trip_hold trip_hold_n vdd 0 sg13g2_inv_1
-xtrip forced trip_pass trip_hold ctrls trip_det trip_vpass vqd vdd 0 sense
-xtripload trip_set1 trip_det trip_hold vdd 0 sg13g2_nor2_1
-
 .control
 * the supplies start at 0 V, so the plain operating point is the one to take here
 optran 1 1 1 500p 400n 100n
-save v(vdd) v(photon) v(det) v(xdut.sense) v(vpass) i(vdut) v(anode) v(trip_det) v(xtrip.sense)
-tran 10p 1400n 0 20p
+save v(vdd) v(photon) v(det) v(xdut.sense) v(vpass) i(vdut) v(anode)
+tran 50p 1455n 0 50p
 meas tran vdd_level find v(vdd) at=400n
 let half = vdd_level / 2
-meas tran trip_up find v(xtrip.sense) when v(trip_det)=$&half fall=1
-meas tran trip_down find v(xtrip.sense) when v(trip_det)=$&half rise=1 td=150n
+let trip_up = 10
+let trip_down = -10
+meas tran trip_up find v(xdut.sense) when v(det)=$&half fall=1 td=1365n
+meas tran trip_down find v(xdut.sense) when v(det)=$&half rise=1 td=1411n
 let trip_v = (trip_up + trip_down) / 2
 
 * last detection
@@ -61,8 +56,8 @@ meas tran onset_at when v(photon)=0.5 rise=10
 meas tran det_at when v(det)=$&half fall=1 td=1349n
 meas tran last_peak max v(xdut.sense) from=1349n to=1352n
 meas tran train_vpass_v find v(vpass) at=1350n
-meas tran train_vpass_min_v min v(vpass) from=450n to=1400n
-meas tran train_vpass_max_v max v(vpass) from=450n to=1400n
+meas tran train_vpass_min_v min v(vpass) from=450n to=1360n
+meas tran train_vpass_max_v max v(vpass) from=450n to=1360n
 meas tran idle_vpass_v avg v(vpass) from=350n to=450n
 meas tran idle_ripple_v pp v(vpass) from=350n to=450n
 meas tran supply_a avg i(vdut) from=350n to=450n
