@@ -40,6 +40,10 @@ vclear_m clear_n_m 0 pwl(0 0 19.5n 0 19.55n {vdd} 32n {vdd} 32.05n 0 49.5n 0 49.
 xquench_m fraction_m clear_n_m qgate_m vq vqd vql vbench quench
 xreport_m qgate_m qoff_m vqd vql vpass vdd reporter
 
+* the default chgtol of 10 fC exceeds the charge on the small nodes, so tighten it to keep their edges
+* resolved while the step grows between them
+.options chgtol=1e-16
+
 .control
 save v(qgate_m) v(qoff_m)
 + v(xreport_m.xdut.on_sense) v(xreport_m.xdut.off_sense) v(xreport_m.xdut.on_state) v(xreport_m.xdut.off_state)
@@ -49,7 +53,7 @@ save v(qgate_m) v(qoff_m)
 + v(xreport_m.xdut.on_kick) v(xreport_m.xdut.off_kick) v(xreport_m.xdut.on_pull) v(xreport_m.xdut.off_pull)
 + v(xreport_m.xdut.on_kick_stack) v(xreport_m.xdut.off_kick_stack) v(xreport_m.xdut.on_report)
 + i(v.xreport_m.vsense_qd) i(v.xreport_m.vsense_dd)
-tran 5p 300n
+tran 5p 300n 0 250p
 
 let supply = @vvdd[dc]
 let quench = @vvq[dc]

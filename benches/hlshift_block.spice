@@ -16,9 +16,13 @@ xdut in qoff vqd vql vpass vdd 0 hlshift
 xload1 qoff_n1 qoff vdd 0 sg13g2_inv_1
 xload2 qoff_n2 qoff vdd 0 sg13g2_inv_1
 
+* the default chgtol of 10 fC exceeds the charge on the small nodes, so tighten it to keep their edges
+* resolved while the step grows between them
+.options chgtol=1e-16
+
 .control
 save in qoff
-tran 5p 25n
+tran 5p 25n 0 250p
 
 let half = @vvdd[dc] / 2
 let middle = @vvqd[dc] - half

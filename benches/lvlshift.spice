@@ -38,11 +38,15 @@ canode anode 0 0.7p
 xclearlogic clear command qoffb vbench 0 sg13g2_nor2_1
 xclear anode clear 0 0 sg13_hv_nmos w=20u l=0.45u ng=4 m=1
 
+* the default chgtol of 10 fC exceeds the charge on the small nodes, so tighten it to keep their edges
+* resolved while the step grows between them
+.options chgtol=1e-16
+
 .control
 save v(vdd) v(vqd) v(vql) v(command) v(set) v(reset) v(q) v(qb) v(qgate) v(anode) v(qoff)
 + v(xdut.set_mirror) v(xdut.reset_mirror) v(xdrv.stage1) v(xdrv.stage2)
 + i(vvq) i(vvqd) i(vvql) i(vvdd)
-tran 5p 125n
+tran 5p 125n 0 250p
 
 meas tran supply find v(vdd) at=10n
 meas tran quench find v(vqd) at=10n

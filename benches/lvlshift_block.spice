@@ -21,9 +21,13 @@ xdut set reset q qb vqd vql 0 lvlshift
 xqload qload q vqd vql sg13g2_inv_2
 xqbload qbload qb vqd vql sg13g2_inv_2
 
+* the default chgtol of 10 fC exceeds the charge on the small nodes, so tighten it to keep their edges
+* resolved while the step grows between them
+.options chgtol=1e-16
+
 .control
 save v(set) v(reset) v(q) v(qb) v(vqd) v(vql)
-tran 5p 52n
+tran 5p 52n 0 250p
 
 meas tran high find v(vqd) at=1n
 meas tran low find v(vql) at=1n

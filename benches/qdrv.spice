@@ -20,9 +20,14 @@ canode anode 0 0.7p
 vclear clear 0 pwl(0 {vdd} 4.9n {vdd} 4.95n 0 17n 0 17.05n {vdd} 29.9n {vdd} 29.95n 0 42n 0 42.05n {vdd})
 xclear anode clear 0 0 sg13_hv_nmos w=20u l=0.45u ng=4 m=1
 
+* the default chgtol of 10 fC exceeds the charge on the small nodes, so tighten it to keep their edges
+* resolved while the step grows between them
+.options chgtol=1e-16
+
 .control
 save in qgate anode
-tran 5p 50n
+* the anode approaches 90% of vq at a shallow slope, so the step is held to 50 ps for that interpolated crossing
+tran 5p 50n 0 50p
 let middle = @vvql[dc] + @vvdd[dc] / 2
 let top = 0.9 * @vvq[dc]
 let gate_middle = (@vvql[dc] + @vvq[dc]) / 2

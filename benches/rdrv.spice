@@ -20,9 +20,13 @@ vpre1 pre1 0 pwl(0 0 1.9n 0 2n {vq} 30n {vq} 30.1n 3.3)
 xpre2 anode pre2 vhigh vhigh sg13_hv_pmos w=20u l=0.45u ng=4 m=1
 vpre2 pre2 0 pwl(0 3.3 30n 3.3 30.1n 0 39.9n 0 40n 3.3)
 
+* the default chgtol of 10 fC exceeds the charge on the small nodes, so tighten it to keep their edges
+* resolved while the step grows between them
+.options chgtol=1e-16
+
 .control
 save in anode off
-tran 5p 60n
+tran 5p 60n 0 250p
 let half = @vdd[dc] / 2
 
 meas tran t_on when v(in)=$&half rise=1
