@@ -67,8 +67,8 @@ xreport_p4 qgate_p4 qoff_p4 vq_early vql_early vpass vdd_late reporter
 
 .control
 save v(qoff_f1) v(qoff_f2) v(qoff_p1) v(qoff_p2) v(qoff_p3) v(qoff_p4)
-* only settled reports are judged here, several ns after each edge, so the step may grow to 50 ps
-tran 5p 210n 0 50p
+* only settled reports are judged here, several ns after each edge, so the step may grow to 1 ns
+tran 5p 210n 0 1n
 
 let half = @vvdd[dc] / 2
 meas tran f1 find v(qoff_f1) at=10n
