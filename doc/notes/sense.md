@@ -139,19 +139,61 @@ The cell is drawn by `layout/core.tcl` in three device rows, each with its own t
 the five MIM capacitors, and `layout/rhigh_layers.py` completes the rhigh layers of the GDS. The bottom row holds the vpass n-well of
 the pass gate driver, the thick-oxide ring with the pass switch M1 at its edge, and beside it the thin-oxide sense
 devices and the pass inverter. The middle row holds the ring oscillator and clock drivers, each pMOS beside its
-nMOS and the ring folded in the order 1, 5, 2, 4, 3, and the top row the charger, the replica pair, the pump
-switches, the isolated p-well of M31 and M32 and the level loop. R2 is five straight rhigh segments of 0.5u by 40u
-in series, standing to the right of the rows.
+nMOS and the ring folded in the order 1, 5, 2, 4, 3. The enable devices of the first stage stand beside it, M57 in
+the n-well next to M35 and M58 next to M36, and the enable inverters M59 to M62 stand at the right end of the row,
+under the comparator. The top row holds the charger with the replica M28, the pump switches, the isolated p-well of
+M31 and M32, and the level loop with the band comparator. M63, M30 and the comparator pMOS M53, M55 and M56 share
+one n-well at vdd, with M53 and M55 beside M30, of which they are scaled copies. M29 follows in its own n-well at
+copy, and M54 stands beside M27 and M26 on their p-tap, so that the three mirror nref together. C8 stands left of
+C5, nearer the level loop, which shortens each level track by about 9 um. R2 is five straight rhigh segments of
+0.5u by 40u in series, standing to the right of the rows below C5.
 
-The area (`sense.area_um2`) is 6261 um², 83.0 um by 75.4 um. M20 is drawn as four fingers of 1u, which LVS merges
-into the schematic's single 4u device. The 2 fF wire estimates on sense, det and pgate were removed from the
-schematic, so the schematic figures below differ slightly from those under Results, which still include them.
+The area (`sense.area_um2`) is 6261 um², 83.0 um by 75.4 um, the same as before the ring was gated. The new devices
+fill the right ends of the two upper rows, which were shorter than the capacitor strip, their nets share track
+lanes with short nets of the left half, and R2 moved 11.2 um to the right. M20 is drawn as four fingers of 1u and
+M63 as two fingers of 1.5u, because the fingers of the top row are at most 2 um tall. The comparison merges them
+into the schematic's single 4u and 3u devices. The 2 fF wire estimates on sense, det and pgate were removed from
+the schematic, so the schematic figures below differ slightly from those under Results, which still include them.
 
 signoff's LVS stops at the isolbox D1, so the cell is simulated from its own extraction (`build/own/sense.spice`,
 Magic's flat extraction with the drawn deep n-well added as an isolbox of 7.62 um by 6.1 um, the size the schematic
 now carries). The pex check of `signoff run signoff/sense.toml` compares that netlist with the schematic and
 passes. The capacitors of the rhigh bodies, which touch no device, are left out of it, because they made the
 start-up testbench's operating point singular.
+
+Wiring capacitance of the pump's control nets in `build/own/sense.spice`, the sum of the extracted capacitors on
+each net:
+
+| net | total (fF) | to vss (fF) | to vdd (fF) | largest to another net (fF) |
+|---|---|---|---|---|
+| level | 16.1 | 7.6 | 1.5 | vpre 2.6, nref 1.8 |
+| want | 7.1 | 1.9 | 0.5 | extra 1.5, en_b 0.9 |
+| en | 9.3 | 5.2 | 1.3 | en_b 1.3, ring4 0.6 |
+| en_b | 10.4 | 4.7 | 1.9 | en 1.3, want 0.9, level 0.5 |
+| ring1 | 5.0 | 2.4 | 1.4 | ring4 0.5, ring5 0.4 |
+| feed | 4.3 | 0.5 | 1.8 | vpre 1.5 |
+
+The five ring nodes carry 4.7 to 5.6 fF, against 4.1 to 5.6 fF before the ring was gated, and level 16.1 fF
+against 18.6 fF.
+
+Sense testbench at tt, extracted cell (`signoff sim signoff/sense.toml sense --corner tt`) against the schematic
+(the same with `--schematic`):
+
+| vq (V) | netlist | vpass (V) | ripple (mV) | trip_v (V) | sense_peak_v (V) | sense_headroom_v (V) | sense_margin_v (V) | detect_ns |
+|---|---|---|---|---|---|---|---|---|
+| 1.5 | extracted | 2.019 | 27.5 | 0.307 | 1.035 | 0.165 | 0.728 | 0.587 |
+| 1.5 | schematic | 1.977 | 28.3 | 0.292 | 0.985 | 0.215 | 0.693 | 0.515 |
+| 2.5 | extracted | 2.008 | 27.4 | 0.307 | 1.062 | 0.138 | 0.755 | 0.317 |
+| 2.5 | schematic | 1.968 | 28.2 | 0.292 | 1.015 | 0.185 | 0.723 | 0.282 |
+| 3.3 | extracted | 2.012 | 13.1 | 0.307 | 1.087 | 0.113 | 0.780 | 0.245 |
+| 3.3 | schematic | 2.011 | 0.1 | 0.292 | 1.074 | 0.126 | 0.782 | 0.217 |
+
+vpass settles about 40 mV higher in the extracted cell at vq = 1.5 and 2.5 V. At vq = 3.3 V the schematic's vpass
+shows no ripple in the window, while the extracted cell's ripples by 13 mV. The other corners were not run with the
+gated ring yet.
+
+The tables and the ring frequencies below were taken with the free-running ring and the replica M2, before the ring
+was gated.
 
 Sense testbench, sense_margin_v (V), extracted layout against the schematic from `signoff sim signoff/sense.toml
 sense --corner tt,ss_cold,ff_hot --at vq=1.5,2.5,3.3 --schematic`:
