@@ -66,14 +66,24 @@ xquench_p4 fraction_down clear_n_down qgate_p4 vq_early vq_early vql_early vbenc
 xreport_p4 qgate_p4 qoff_p4 vq_early vql_early vpass vdd_late reporter
 
 .control
+* the plain operating point holds the forced latch states, which a power-up transient from 0 V would lose
+optran 1 1 1 500p 400n 100n
 save v(qoff_f1) v(qoff_f2) v(qoff_p1) v(qoff_p2) v(qoff_p3) v(qoff_p4)
 * only settled reports are judged here, several ns after each edge, so the step may grow to 1 ns
 tran 5p 210n 0 1n
 
 let half = @vvdd[dc] / 2
-meas tran f1 find v(qoff_f1) at=10n
-meas tran f2 find v(qoff_f2) at=10n
+meas tran f1 find v(qoff_f1) at=100n
+meas tran f2 find v(qoff_f2) at=100n
 let mismatch = (f1 lt half) + (f2 gt half)
+
+* how long each forced latch takes to correct its report, 1 s where it never does
+let f1_recover_at = 1
+let f2_recover_at = 1
+meas tran f1_recover_at when v(qoff_f1)=$&half rise=1
+meas tran f2_recover_at when v(qoff_f2)=$&half fall=1
+let f1_recover_ns = f1_recover_at * 1e9
+let f2_recover_ns = f2_recover_at * 1e9
 meas tran p1a find v(qoff_p1) at=115n
 meas tran p1b find v(qoff_p1) at=155n
 meas tran p1c find v(qoff_p1) at=205n
@@ -90,5 +100,7 @@ let mismatch = mismatch + (p1a lt half) + (p1b gt half) + (p1c lt half) + (p2a l
 let mismatch = mismatch + (p3a gt half) + (p3b lt half) + (p3c gt half) + (p4a gt half) + (p4b lt half) + (p4c gt half)
 
 echo "mismatch = $&mismatch"
+echo "f1_recover_ns = $&f1_recover_ns"
+echo "f2_recover_ns = $&f2_recover_ns"
 .endc
 .end

@@ -60,7 +60,7 @@ let half = vdd_level / 2
 
 * trip point: the mean of the sense node at the fall and the rise of det, which cancels the delay of det
 let trip_up = 10
-let trip_down = -10
+let trip_down = 10
 meas tran trip_up find v(xdut.sense) when v(det)=$&half fall=1 td=155n
 meas tran trip_down find v(xdut.sense) when v(det)=$&half rise=1 td=196n
 let trip_v = (trip_up + trip_down) / 2

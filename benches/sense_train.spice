@@ -46,7 +46,7 @@ tran 50p 1455n 0 50p
 meas tran vdd_level find v(vdd) at=400n
 let half = vdd_level / 2
 let trip_up = 10
-let trip_down = -10
+let trip_down = 10
 meas tran trip_up find v(xdut.sense) when v(det)=$&half fall=1 td=1365n
 meas tran trip_down find v(xdut.sense) when v(det)=$&half rise=1 td=1411n
 let trip_v = (trip_up + trip_down) / 2
