@@ -14,7 +14,7 @@ vprompt prompt 0 pwl(0 0 30n 0 30.02n 1 30.2n 1 30.22n 0)
 bphoton photon 0 v = max(v(prompt), (time > 32n && time < 52n && v(xdut.hold) < {vdd} / 2) ? 1 : 0)
 
 .control
-save v(count) v(vdd) v(photon) v(xdut.hold)
+save v(count) v(vdd) v(photon) v(xdut.hold) v(anode)
 tran 20p 70n
 meas tran vdd_level find v(vdd) at=1n
 let logic_mid = vdd_level / 2
@@ -31,6 +31,12 @@ meas tran armed_count_at when v(count)=$&logic_mid rise=1 td=$&armed_at
 let prompt_delay_ps = (prompt_count_at - prompt_at) * 1e12
 let armed_delay_ps = (armed_count_at - armed_at) * 1e12
 let arm_shift_ps = abs(armed_delay_ps - prompt_delay_ps)
-print prompt_delay_ps armed_delay_ps arm_shift_ps
+
+* the anode is back within 50 mV of ground before the clamp lets go: both instants, from the prompt photon
+let settled_at = 1
+meas tran settled_at when v(anode)=0.05 fall=1 td=$&prompt_at
+let anode_settled_ns = (settled_at - prompt_at) * 1e9
+let released_ns = (armed_at - prompt_at) * 1e9
+print prompt_delay_ps armed_delay_ps arm_shift_ps anode_settled_ns released_ns
 .endc
 .end

@@ -185,7 +185,7 @@ T {feeds the pump, twice M29} 1010 1145 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1350 1150 0 0 {name=C5 model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
 C {lab_pin.sym} 1350 1120 0 1 {name=l223 lab=vpre}
 C {lab_pin.sym} 1350 1180 0 1 {name=l224 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1650 1150 0 0 {name=C8 model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1650 1150 0 0 {name=C8 model=cap_cmim w=4u l=4u m=1 spiceprefix=X}
 C {lab_pin.sym} 1650 1120 0 1 {name=l321 lab=level}
 C {lab_pin.sym} 1650 1180 0 1 {name=l322 lab=vss}
 T {holds level low at power-up} 1740 1145 0 0 0.2 0.2 {}
@@ -337,7 +337,7 @@ C {lab_pin.sym} -20 2850 0 0 {name=l339 lab=level}
 C {lab_pin.sym} 20 2880 0 1 {name=l340 lab=want}
 C {lab_pin.sym} 20 2850 0 1 {name=l341 lab=vdd}
 T {an eighth of M30} 110 2845 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 450 2850 0 0 {name=M55 l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 450 2850 0 0 {name=M55 l=1u w=0.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 470 2820 0 1 {name=l342 lab=vdd}
 C {lab_pin.sym} 430 2850 0 0 {name=l343 lab=level}
 C {lab_pin.sym} 470 2880 0 1 {name=l344 lab=extra}

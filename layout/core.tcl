@@ -634,7 +634,7 @@ tie ntap vdd
 mos M63 sg13_lv_pmos 1.5 0.13 2 {D feed G en_b S vdd}
 mos M30 sg13_lv_pmos 2 1 2 {D vpre G level S feed}
 mos M53 sg13_lv_pmos 0.5 1 1 {D want G level S vdd}          ;# comparator copies of M30
-mos M55 sg13_lv_pmos 0.5 1 1 {D extra G level S vdd}
+mos M55 sg13_lv_pmos 0.25 1 1 {D extra G level S vdd}
 mos M56 sg13_lv_pmos 0.3 0.13 1 {D want G en_b S extra}
 nwell $x1 [expr {$C(x) - 0.6}]
 skip 1.8
@@ -660,7 +660,7 @@ set y 46.0
 mim C6 20 20 0.0 $y {topa 19.0 {N S}} {clka 9.8 S2}
 mim C7 20 20 22.2 $y {topb 31.0 {N S}} {clkb 23.0 S2}
 mim C1 20 20 44.4 $y {vpass 53.0 N} {vss 56.0 N}
-mim C8 6 6 66.6 $y {level 69.8 {N S}} {vss 71.8 N}
+mim C8 4 4 67.6 $y {level 69.2 {N S}} {vss 71.0 N}
 mim C5 7 7 74.8 $y {vpre 78.2 {N S}} {vss 80.2 N}
 
 # reference resistor right of the rows, from vdd in the bottom row to nref
