@@ -29,6 +29,7 @@ meas tran reset_off_at when v(xdut.q3)=$&logic_mid fall=1 td=30n
 meas tran settled_at when v(anode)=0.05 fall=last
 meas tran anode_min min v(anode) from=$&reset_off_at to=90n
 meas tran anode_at_gate find v(anode) at=$&quench_gate_at
+meas tran anode_at_release find v(anode) at=$&release_at
 meas tran vq_charge integ i(vvq) from=30n to=90n
 let quench_ns = (quench_at - onset) * 1e9
 let quench_gate_ns = (quench_gate_at - onset) * 1e9
@@ -49,7 +50,8 @@ if anode_min < 0
   let reset_kick_mv = -anode_min * 1000
 end
 let vq_charge_ratio = -vq_charge / (0.7p * (vq_level - anode_at_gate))
-print quench_ns quench_gate_ns count_delay_ns dead_time_ns reset_kick_mv vq_charge_ratio
+let release_anode_mv = anode_at_release * 1000
+print quench_ns quench_gate_ns count_delay_ns dead_time_ns reset_kick_mv vq_charge_ratio release_anode_mv
 wrdata channel.dat v(anode) v(xdut.pass) v(xdut.qgate) v(xdut.q3) v(count)
 .endc
 .end
