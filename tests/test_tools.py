@@ -83,3 +83,19 @@ def test_garbled_raw_fails(cases, tmp_path):
 def test_mos_with_three_nets_fails():
     with pytest.raises(device_stress.StressError, match="four nets"):
         device_stress.devices("xbad a b c sg13_lv_nmos w=1u\n")
+
+
+def test_junction_pairs_by_device_type():
+    found = [("n", "sg13_lv_nmos", {"drain": "x", "gate": "0", "source": "0", "body": "0"}),
+             ("p", "sg13_lv_pmos", {"drain": "x", "gate": "vdd", "source": "vdd", "body": "vdd"})]
+    time = np.array([0.0, 1e-9])
+    # x 0.5 V below ground: the nMOS drain junction is forward-biased, the pMOS's reverse-biased by 1.7 V
+    waves = {"x": np.array([0.0, -0.5]), "vdd": np.array([1.2, 1.2]), "time": time}
+    rows = {path: (value, pair, limit) for path, _, value, pair, limit, _ in device_stress.stress(found, waves)}
+    assert rows["n"] == (pytest.approx(0.5), "db forward", device_stress.FORWARD_LIMIT)
+    assert rows["p"] == (pytest.approx(1.7), "gd", 1.45)
+    # x 0.4 V above vdd: now the pMOS drain junction is the forward one
+    waves["x"] = np.array([0.0, 1.6])
+    rows = {path: (value, pair, limit) for path, _, value, pair, limit, _ in device_stress.stress(found, waves)}
+    assert rows["p"] == (pytest.approx(0.4), "db forward", device_stress.FORWARD_LIMIT)
+    assert rows["n"][0] == pytest.approx(1.6) and rows["n"][2] == 1.45

@@ -13,7 +13,10 @@ from pathlib import Path
 import numpy as np
 
 LIMITS = {"sg13_lv_nmos": 1.45, "sg13_lv_pmos": 1.45, "sg13_hv_nmos": 3.6, "sg13_hv_pmos": 3.6}
-PAIRS = [("gate", "source"), ("gate", "drain"), ("drain", "source"), ("gate", "body")]
+OXIDE_PAIRS = [("gate", "source"), ("gate", "drain"), ("drain", "source"), ("gate", "body")]
+JUNCTION_PAIRS = [("source", "body"), ("drain", "body")]
+# a source or drain junction forward-biased by more than this against the body injects into the substrate
+FORWARD_LIMIT = 0.3
 GROUND = {"0", "gnd"}
 
 
@@ -105,26 +108,38 @@ def read_ascii_raw(path):
 
 
 def stress(found, waves):
-    """Each device's largest terminal-to-terminal voltage, its pair, its limit, and how long any pair spends
-    over the limit (needs the time vector; 0 without it)."""
+    """Each device's worst pair against its limit: the largest voltage across the oxide pairs and the reverse
+    bias of the junctions against the model's limit, and the forward bias of the junctions against
+    FORWARD_LIMIT. Also how long any pair spends over its limit (needs the time vector; 0 without it)."""
     length = len(next(iter(waves.values())))
     zero = np.zeros(length)
     steps = np.diff(waves["time"], prepend=waves["time"][0]) if "time" in waves else zero
+
+    def wave(path, node):
+        try:
+            return zero if node == "0" else waves[node]
+        except KeyError:
+            raise StressError(f"{path}: node {node} was not saved") from None
+
     rows = []
     for path, model, nodes in found:
-        worst, pair, over = -1.0, None, np.zeros(length, dtype=bool)
-        for first, second in PAIRS:
-            try:
-                a = zero if nodes[first] == "0" else waves[nodes[first]]
-                b = zero if nodes[second] == "0" else waves[nodes[second]]
-            except KeyError as missing:
-                raise StressError(f"{path}: node {missing} was not saved") from None
-            difference = np.abs(a - b)
-            over |= difference > LIMITS[model]
-            value = float(np.max(difference))
-            if value > worst:
-                worst, pair = value, f"{first[0]}{second[0]}"
-        rows.append((path, model, worst, pair, LIMITS[model], float(np.sum(steps[over]))))
+        limit = LIMITS[model]
+        # junction voltage taken as n side minus p side, so that reverse bias is positive
+        sign = 1.0 if model.endswith("nmos") else -1.0
+        checks = [(f"{first[0]}{second[0]}", np.abs(wave(path, nodes[first]) - wave(path, nodes[second])), limit)
+                  for first, second in OXIDE_PAIRS]
+        for junction, body in JUNCTION_PAIRS:
+            bias = sign * (wave(path, nodes[junction]) - wave(path, nodes[body]))
+            checks.append((f"{junction[0]}{body[0]}", bias, limit))
+            checks.append((f"{junction[0]}{body[0]} forward", -bias, FORWARD_LIMIT))
+        over = np.zeros(length, dtype=bool)
+        worst = None
+        for pair, values, bound in checks:
+            over |= values > bound
+            value = float(np.max(values))
+            if worst is None or value / bound > worst[0] / worst[2]:
+                worst = (value, pair, bound)
+        rows.append((path, model, worst[0], worst[1], worst[2], float(np.sum(steps[over]))))
     return sorted(rows, key=lambda row: row[2] / row[4], reverse=True)
 
 
@@ -173,7 +188,7 @@ def main(argv):
         return 1
     over = [row for row in rows if row[2] > row[4]]
     print(f"{len(rows)} MOS, {len(over)} over their limit")
-    print("| device | model | largest (V) | pair | limit (V) | over the limit (ps) |")
+    print("| device | model | worst (V) | pair | limit (V) | over a limit (ps) |")
     print("|---|---|---|---|---|---|")
     for path, model, worst, pair, limit, over in rows[:options.most]:
         print(f"| {path} | {model} | {worst:.3f} | {pair} | {limit:.2f} | {over * 1e12:.0f} |")
