@@ -10,7 +10,8 @@ SIM := signoff sim $(CONFIG)
 CORES ?= $(shell nproc)
 
 .PHONY: all netlists typ check signoff corners holdoff layout drc lvs pex model count_loss datasheet long clean \
-  long_holdoff long_spread long_quench long_crossings long_crossings_blocks long_crossings_channel
+  long_holdoff long_spread long_quench long_crossings long_crossings_blocks long_crossings_channel \
+  power_split reset_window reset_charge
 
 all: netlists
 
@@ -96,6 +97,22 @@ count_loss: netlists layout
 	  || status=1; \
 	exit $$status
 
+# logic power at 10 Mcounts/s by block and domain, tt: the power testbench on a copy of the channel whose
+# instances take their supplies through their own sources
+power_split: netlists layout
+	python3 tools/power_split.py deck spice/bhiqa.spice benches/power.spice build/power/power_split.spice
+	signoff sim signoff/long/power.toml power_split --corner tt --out build/long/power_split
+	python3 tools/power_split.py table build/long/power_split/spec/power_split/tt/run.log
+
+# the reset cell against ControlR and the reset driver against the diode's capacitance, and the charge of a
+# photon in the reset against ControlR (datasheet, Reset and Integration)
+reset_window: netlists
+	signoff sim signoff/long/reset.toml reset_window --corner tt,ss_cold,ff_hot -j 3 --out build/long/reset_window
+
+reset_charge: netlists layout
+	signoff sim signoff/long/count_loss.toml reset_photon --corner tt,ss_cold \
+	  --at ctrlr_fraction=0,0.25,0.5,0.75,1 -j $(COUNT_LOSS_JOBS) --out build/long/reset_photon
+
 # tables of doc/datasheet.md from the last run of the channel's configuration (make signoff)
 datasheet:
 	python3 tools/datasheet.py doc/datasheet.md build/signoff/bhiqa signoff/bhiqa.limits.toml $(CONFIG)
@@ -117,7 +134,7 @@ QUENCH_SIM := $(SIM) channel --corner $(subst $(space),$(comma),$(LONG_CORNERS))
 CROSSINGS_RUN := signoff run signoff/crossings.toml -j $(LONG_JOBS) --out $(LONG)/crossings
 CROSSINGS_SIM := signoff sim signoff/long/crossings.toml channel function -j $(LONG_JOBS) --out $(LONG)/crossings_channel
 
-long: count_loss long_holdoff long_spread long_quench long_crossings
+long: count_loss long_holdoff long_spread long_quench long_crossings power_split reset_window reset_charge
 
 long_holdoff: netlists
 	-$(HOLDOFF_SWEEP)

@@ -3,7 +3,7 @@ bhiqa reset photon: diode charge of a photon early in the longest reset against 
 .include spad.spice
 .include harness.spice
 .param ctrls_v = 0.6 ctrlq_v = 0
-vctrlr ctrlr_source 0 {vdd}
+vctrlr ctrlr_source 0 {ctrlr_fraction * vdd}
 rctrlr ctrlr_source ctrlr 1k
 vgate gate_n 0 pwl(0 0 10n 0 10.1n {vdd})
 vrange range_n 0 {vdd}
