@@ -2,9 +2,9 @@
 
 The sense cell connects the SPAD anode to a thin-oxide sense node through the thick-oxide pass switch M1
 (sg13_hv_nmos, 4u/0.45u). The gate of M1 is driven to vpass, which is vdd plus the V_GS of the diode-connected
-replica M2 (sg13_hv_nmos, 2u/0.45u) at about 1 uA. vpass is fed from vdd by a regulated charge pump and held by the
+replica M28 (sg13_hv_nmos, 1u/0.45u) at about 0.75 uA. vpass is fed from vdd by a charge pump and held by the
 reservoir C1 (cap_cmim, 20u by 20u, about 0.6 pF), so it does not depend on vq. M1 carries the current of the sense
-resistor and the floor at a far higher density than M2 carries its bias, so the sense node stops below vdd even
+resistor and the floor at a far higher density than M28 carries its bias, so the sense node stops below vdd even
 with the anode at vq. The sense resistor M18 (0.3u/1u, gate ctrls), the floor M19 (0.15u/1.5u, gate vdd) and the
 ratioed inverter M20 (4u/0.5u) with its weak load M21 (0.15u/1u) are sg13_lv devices. While hold is high, M22 holds
 the sense node low and M23 holds det high.
@@ -25,42 +25,52 @@ between vpass and vss. The last stage, M16, holds pgate to vpass while the anode
 
 ## vpass pump
 
-A five-stage ring oscillator of long-channel inverters (M35 to M44, about 60 MHz at every corner) drives two
-complementary clocks (M45 to M52) onto the bottom plates of the flying capacitors C6 and C7. The top plates form a
-cross-coupled doubler: M31 and M32 precharge them to vpre, and M33 and M34 pass the high one to vpass, so vpass can
-rise to vpre + vdd. M31 and M32 sit in an isolated p-well (D1) with their bodies at vpre, so their threshold carries
-no body effect. With their bodies at vss they charged a top plate only to a threshold below the opposite plate,
-which starved the pump while vpass was low (see Design failures). The pump runs all the time. It is regulated
-through its precharge supply rather than its clock, because every charge packet then stays small, and the ripple on
-vpass stays within 10 to 20 mV.
+A five-stage ring oscillator of long-channel inverters (M35 to M44, about 60 MHz on the schematic and 37 MHz
+drawn) drives two complementary clocks (M45 to M52) onto the bottom plates of the flying capacitors C6 and C7. The
+top plates form a cross-coupled doubler: M31 and M32 precharge them to vpre, and M33 and M34 pass the high one to
+vpass, so vpass can rise to vpre + vdd. M31 and M32 sit in an isolated p-well (D1) with their bodies at vpre, so
+their threshold carries no body effect.
 
-The charge that the pump delivers to vpass in each cycle is the charge that the top plates take from vpre, so the
-current of M30 into vpre sets the pump current. M30 is controlled by a copy of the replica. M28 (half the width of
-M2) runs from vpass at the current that M27 sinks, half the reference of R2 and M26, and M29 shifts its source down
-by one lv pMOS V_GS. M30 mirrors M29 when vpass equals vdd plus the V_GS of M28 at that current, which is the V_GS of
-M2 at twice it. Above that level M30 turns off exponentially and below it M30 turns on, so the replica current stays
-near the reference (0.5 to 1.9 uA from ss_cold to ff_hot) while the pump delivers from nothing to the pass gate
-charge at 40 Mcounts/s. The loop has a gain of a few only, so it needs no compensation.
+The charge that the pump delivers in each half cycle is the charge that the top plates take from vpre, so the
+current of M30 into vpre sets the pump current, and the packets stay small near the target. M30 is controlled by
+the replica. M28 runs from vpass at the current that M27 sinks, half the reference of R2 and M26, and M29 shifts its
+source down by one lv pMOS V_GS to the node level. Level follows vpass one to one, and M30 mirrors M29 when vpass
+equals vdd plus the V_GS of M28. Below that M30 turns on, above it M30 turns off.
 
-While vpass is well below its level, M28 is off, M27 pulls level to ground and M30 is fully on, so the pump runs at
-its full current without a separate bypass. At power-up the gate capacitance of M30 couples level up with vdd, and
-M27 alone took about 60 ns to discharge it. C8 from level to vss keeps level near a quarter of vdd during the ramp,
-so M30 conducts from the start. C8 is small enough that vpass overshoots its level by at most about 20 mV.
+The ring runs only while vpass is below its band. M53 is an eighth of M30 on the same gate, and its current against
+M54, a copy of M27, sets the node want, so want is high while M30 would deliver more than a set current. Two
+inverters give en_b and en. The first ring stage is a NAND of ring5 and en (M57 and M58), so with en low every ring
+node, buffer and clock plate stands still, and M63 cuts M30 from vdd, so vpre cannot charge up while the ring stands
+and the first packet after a restart stays small. While the ring runs, M55 and M56 add half again to M53, so it
+stops only once M30's current has fallen to two thirds of the level at which it started. That hysteresis and the
+first packet after a restart set a band of 87, 65 and 126 mV at tt, ss_cold and ff_hot (schematic, vq 2.5 V, pass
+on, over 600 ns while idle). The only standing load on vpass is the replica chain, so C1 holds vpass for a few
+hundred ns between bursts while the channel is idle, and the ring runs after every pass turn-on and while counting
+fast. Idle, the cell then draws 5.9 uA from vdd at tt against 10.5 uA with the ring running all the time.
+
+At power-up C8 holds level low against the gate capacitance of M30 while vdd ramps, so want and en are high from
+the start and the pump runs at its full current until vpass reaches its band.
 
 The start-up charger M3 to M5 lifts vpass from vqd while vpass is below its level, so that the operating point of
 a testbench has vpass near its level for vq of 2.5 V and above. It also shortens the start-up whenever vq is up.
-M3 is an nMOS follower, but with vqd at 0 V and start pulled to vdd by M4 it would conduct from vpass back into
-vqd. M6 ties start to vqd whenever vqd is below vdd by a threshold, so M3 stays off until vq is up.
+At vq = 3.3 V it holds vpass in the band by itself and the ring does not run while idle. M3 is an nMOS follower,
+but with vqd at 0 V and start pulled to vdd by M4 it would conduct from vpass back into vqd. M6 ties start to vqd
+whenever vqd is below vdd by a threshold, so M3 stays off until vq is up.
 
 | device | size | reason |
 |---|---|---|
 | C1 | cap_cmim 20u by 20u | about 0.6 pF, 100 mV droop per pass turn-on; 22u started 12 ns later at ss_hot_low |
 | R2 | rhigh 0.5u by 200u | reference, 1.3 uA at tt |
 | M26, M27 | lv nMOS 0.5u/2u, m = 2 and 1 | long mirror, halves the reference |
-| M28 | hv nMOS 1u/0.45u | copy of M2 at half its width, matched V_GS and body effect |
-| M29, M30 | lv pMOS 2u/1u, m = 1 and 2 | wide for weak inversion, which steepens the loop; the ratio sets the idle replica current |
-| C8 | cap_cmim 6u by 6u | about 55 fF, holds level low against the gate of M30 during the vdd ramp |
+| M28 | hv nMOS 1u/0.45u | replica of the pass switch's V_GS; 0.3u gave a 19 mV offset sigma |
+| M29, M30 | lv pMOS 2u/1u, m = 1 and 2 | wide for weak inversion, which steepens the loop |
+| M63 | lv pMOS 3u/0.13u | cuts M30 while the ring stands; 1u slowed the start-up by 10% |
+| C8 | cap_cmim 4u by 4u | about 25 fF, holds level low at power-up; 6u delayed the restart after a load step |
 | C5 | cap_cmim 7u by 7u | small, so little charge is left on vpre when the loop backs off |
+| M53, M55 | lv pMOS 0.5u/1u and 0.25u/1u | an eighth of M30, and half again while running for the hysteresis |
+| M54 | lv nMOS 0.5u/2u | copy of M27 |
+| M56, M59 to M62 | lv, minimum | hysteresis switch and the two enable inverters |
+| M57, M58 | lv pMOS 0.15u/0.13u, nMOS 0.3u/0.13u | NAND of the first ring stage, short so the ring keeps its speed |
 | M31, M32 | hv nMOS 2u/0.45u, bodies at vpre | precharge switches; 4u drew 1.1 uA more from vdd for 8% faster start-up |
 | D1 | isolbox 6u by 6u, n-well at vdd | isolated p-well of M31 and M32, so their bodies can follow vpre |
 | M33, M34 | hv pMOS 4u/0.4u | output switches, gate drive about vdd; 8u gave only 15% more pump current |
@@ -71,6 +81,24 @@ vqd. M6 ties start to vqd whenever vqd is below vdd by a threshold, so M3 stays 
 | M3 | hv nMOS 1u/0.45u | start-up follower from vqd |
 | M4, M5 | hv nMOS 1u/0.45u, hv pMOS 0.3u/4u | turn the charger off near the vpass level |
 | M6 | hv nMOS 2u/0.45u, gate vdd | holds start at vqd while vqd is low, wider than M4 so it wins |
+
+Start-up and load step (`signoff sim signoff/bhiqa.toml sense_startup --corner tt,ss_cold,ff_hot`, drawn cell
+extracted). Start-up runs from the start of the first supply ramp until vpass first reaches 95% of its level, the
+mean of 350 to 450 ns. The load is 3 uA on vpass from 450 to 600 ns, a little more than the pass gate takes at
+40 Mcounts/s.
+
+| corner | vdd first (ns) | vq first (ns) | band while idle (%) | lowest vpass under the load (%) | highest after it (%) |
+|---|---|---|---|---|---|
+| tt | 94 | 68 | -3.7 to +2.6 | -8.1 | +2.6 |
+| ss_cold | 164 | 117 | -0.7 to +0.7 | -8.8 | +2.4 |
+| ff_hot | 61 | 60 | -2.5 to +2.6 | -7.6 | +4.0 |
+
+The free-running pump of the previous design, run in the same testbench, started in 94, 155 and 75 ns (vdd first)
+and dropped 4.4, 5.5 and 3.8% under the load, because its ring was already running when the load came. The gated
+ring starts again only once level has followed vpass down past the comparator, which takes tens of ns. Counting at
+40 Mcounts/s, the train testbench's margin at vq = 1.5 V is 0.439, 0.376 and 0.493 V (tt, ss_cold, ff_hot), against
+0.438, 0.348 and 0.492 V for the previous design, in a scratch copy of `benches/sense_train.spice` with its
+period at 25 ns.
 
 ## ControlS
 
