@@ -171,10 +171,21 @@ spread of a 194-photon train. The figures and `count_loss.png` are from `make co
 
 ![counted against true rate](count_loss.png)
 
-A photon early in a long reset (ControlR at vdd) holds 1.2 to 1.8 mA in the diode against the reset nMOS until the
-reset ends. That is 15.9 pC at tt and 16.5 pC at ss_cold, 14 times the charge of a normal avalanche, and it adds
-to the afterpulsing of the diode. The channel does not end the reset early when that happens, so a system that
-needs a low afterpulsing probability should keep ControlR low.
+A photon that finds the reset avalanches against the reset nMOS until the reset ends, and its charge grows with
+ControlR. In `make reset_charge` (`benches/reset_photon.spice`, drawn core extracted, at commit 221cbb5) the
+photon comes as soon as the reset has brought the anode 0.1 V below the excess bias, and its charge is counted
+from then until the reset ends. A normal avalanche is 1.08 pC at tt and 1.20 pC at ss_cold.
+
+| ControlR (fraction of vdd) | 0 | 0.25 | 0.5 | 0.75 | 1 |
+|---|---|---|---|---|---|
+| reset at tt (ns) | 1.66 | 2.48 | 5.57 | 9.85 | 9.92 |
+| charge at tt (pC) | 1.43 | 2.85 | 8.27 | 15.8 | 15.9 |
+| reset at ss_cold (ns) | 2.77 | 4.57 | 12.0 | 15.7 | 15.7 |
+| charge at ss_cold (pC) | 1.50 | 3.48 | 12.1 | 16.4 | 16.4 |
+
+At the longest reset that is 14 times a normal avalanche, and it adds to the afterpulsing of the diode. The
+channel does not end the reset early when that happens, so a system that needs a low afterpulsing probability keeps
+ControlR low. The photon is still counted once, 1.2 to 2.6 ns after the reset ends.
 
 ## Power
 
@@ -189,6 +200,31 @@ out, because it belongs to the diode and the count rate.
 
 The figures are from `signoff sim signoff/bhiqa.toml power --corner tt,ss_cold,ff_hot` at commit 7f551a5, with
 the drawn core extracted. The specification's limit is 120 uW at tt.
+
+The power at tt splits as follows over the blocks and the two domains (`make power_split`, which reruns the power
+testbench on a copy of the channel whose instances take vdd, vqd and vql through sources of their own, at commit
+221cbb5 with the drawn core extracted; the sum is the testbench's logic power). The vql column is negative because
+current flows from the high-side logic into that rail, which counts against the power drawn from vqd.
+
+| block | vdd (uW) | vqd (uW) | vql (uW) | total (uW) | share |
+|---|---|---|---|---|---|
+| sense and vpass pump | 23.95 | 0.01 | 0.00 | 23.96 | 35% |
+| low-to-high translator (L2) | 0.00 | 14.71 | -2.40 | 12.31 | 18% |
+| high-to-low translator | 1.99 | 13.72 | -3.64 | 12.08 | 18% |
+| quench driver | 0.00 | 10.84 | -5.65 | 5.19 | 8% |
+| hold-off cell | 3.20 | 0.00 | 0.00 | 3.20 | 5% |
+| glue gates and input buffers | 3.11 | 0.00 | 0.00 | 3.11 | 5% |
+| latches | 2.99 | 0.00 | 0.00 | 2.99 | 4% |
+| reset driver | 2.70 | 0.00 | 0.00 | 2.70 | 4% |
+| reset cell | 1.16 | 0.00 | 0.00 | 1.16 | 2% |
+| count buffer | 0.96 | 0.00 | 0.00 | 0.96 | 1% |
+| Gate delay of L1 | 0.00 | 0.00 | 0.00 | 0.00 | 0% |
+| all | 40.06 | 39.28 | -11.69 | 67.65 | 100% |
+
+The sense cell takes a third, most of it in the vpass pump, whose ring runs after every pass turn-on at this rate.
+Idle, the pump's ring stands, and the cell draws 5.9 uA at tt against 10.5 uA with a free-running ring (schematic,
+`doc/notes/sense.md`). The two translators and the quench driver, the high side's switching charge, take another
+44%.
 
 ## Layout
 
@@ -220,7 +256,22 @@ the anode at 3.3 V, and at vdd the sense path draws less than the diode's latch 
 quenches passively if the active quench fails.
 
 The reset nMOS is sized to move 0.65 pF (the diode and up to 0.15 pF of the channel's own drains and wiring) from
-vq to 50 mV within 2.5 ns at every corner. A larger diode slows the quench edge, the reset and the dead time.
+vq to 50 mV within 2.5 ns at every corner. The reset ends on its own delay, whatever the anode, so a larger diode
+needs a longer reset, set by ControlR. The table gives the lowest ControlR at which the reset outlasts the
+discharge to 50 mV by 0.5 ns, in steps of a tenth of vdd (`make reset_window`, the reset cell and the reset
+driver on the schematic and the drawn cell, vq = 2.5 V, at commit 221cbb5).
+
+| diode | 0.5 pF | 1 pF | 2 pF |
+|---|---|---|---|
+| discharge at tt, ss_cold, ff_hot (ns) | 1.04, 1.86, 0.74 | 1.56, 2.85, 1.10 | 2.60, 4.83, 1.83 |
+| lowest ControlR at tt (V) | 0.12 | 0.36 | 0.48 |
+| lowest ControlR at ss_cold (V) | 0.11 | 0.22 | 0.43 |
+| lowest ControlR at ff_hot (V) | 0.40 | 0.53 | 0.66 |
+
+The reset at ControlR = 0 V is 1.37, 2.25 and 0.92 ns. With the bench diode of 0.5 pF, the anode is already below
+ground when the clamp releases (row release_anode), because the clamp waits for the reset nMOS to be reported
+off, but the margin at ff_hot is 0.19 ns, so ControlR of 0.4 V covers a 0.5 pF diode at every corner, and 0.66 V a
+2 pF diode. A larger diode also slows the quench edge and lengthens the dead time.
 
 Gate falling arms the channel within 10 ns at every corner, whatever the hold-off setting, because Gate also clears
 L1 and so always ends in exactly one reset. A Gate pulse as short as 1 ns is safe.
