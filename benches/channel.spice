@@ -13,7 +13,7 @@ vphoton photon 0 pwl(0 0 30n 0 30.02n 1 30.2n 1 30.22n 0)
 
 .control
 save v(anode) v(vq) v(vdd) v(xdut.qgate) v(xdut.pass) v(xdut.hold) v(xdut.q3) v(count) v(vql) v(vqd) i(vvq)
-tran 50p 90n
+tran 50p 90n 0 1n
 let onset = 30n
 meas tran vq_level find v(vq) at=1n
 meas tran vdd_level find v(vdd) at=1n

@@ -12,7 +12,7 @@ vphoton photon 0 pulse(0 1 30n 20p 20p 180p 100n)
 
 .control
 save v(vdd) v(vqd) v(vql) i(vvdd) i(vvqd) i(vvql) v(count)
-tran 50p 330n
+tran 50p 330n 0 1n
 let logic = -(v(vdd) * i(vvdd) + v(vqd) * i(vvqd) + v(vql) * i(vvql))
 meas tran logic_power avg logic from=125n to=325n
 meas tran counts_seen pp v(count) from=125n to=325n
