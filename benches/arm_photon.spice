@@ -15,6 +15,7 @@ bphoton photon 0 v = max(v(prompt), (time > 32n && time < 52n && v(xdut.hold) < 
 
 .control
 save v(count) v(vdd) v(photon) v(xdut.hold)
+* keep the 20 ps step: with a largest step of 40 ps or more the shift at tt moves by about 1.5 ps, 12% of it
 tran 20p 70n
 meas tran vdd_level find v(vdd) at=1n
 let logic_mid = vdd_level / 2

@@ -33,6 +33,8 @@ vphoton photon 0 pwl(0 0
 
 .control
 save v(count) v(vdd)
+* keep the 50 ps step: with a 1 ns largest step the window from 85 to 165 ns counts one photon instead of
+* two at ss_cold, at vq 1.5 and 2.5 V
 tran 50p 470n
 meas tran vdd_level find v(vdd) at=1n
 let counting = v(count) gt (vdd_level / 2)
