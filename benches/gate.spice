@@ -38,7 +38,7 @@ vphoton photon 0 pwl(0 0
 
 .control
 save v(count) v(vdd) v(gate) v(anode) v(xdut.hold)
-tran 50p 460n
+tran 50p 460n 0 1n
 meas tran vdd_level find v(vdd) at=1n
 let logic_mid = vdd_level / 2
 let counting = v(count) gt logic_mid
