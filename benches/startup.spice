@@ -42,7 +42,7 @@ xdut_b anode_b vq_b vq_b vql_b vdd_b 0 gate_b range_b ctrls ctrlq ctrlr count_b 
 optran 1 1 1 500p 400n 100n
 save v(vdd_a) v(vq_a) v(anode_a) v(count_a) v(xdut_a.q3) v(xdut_a.pass) v(xdut_a.hold) v(xdut_a.vpass)
 + v(vdd_b) v(vq_b) v(anode_b) v(count_b) v(xdut_b.q3) v(xdut_b.pass) v(xdut_b.hold) v(xdut_b.vpass)
-tran 50p 600n
+tran 50p 600n 0 1n
 meas tran vdd_level find v(vdd_a) at=290n
 meas tran vq_level find v(vq_a) at=290n
 let logic_mid = vdd_level / 2
