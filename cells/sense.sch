@@ -20,6 +20,12 @@ C {lab_pin.sym} -20 -600 0 0 {name=l2 lab=pgate}
 C {lab_pin.sym} 20 -570 0 1 {name=l3 lab=sense}
 C {lab_pin.sym} 20 -600 0 1 {name=l4 lab=vss}
 T {wide for a fast sense node} 110 -605 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -450 0 0 {name=M2 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -480 0 1 {name=l5 lab=vpass}
+C {lab_pin.sym} -20 -450 0 0 {name=l6 lab=vpass}
+C {lab_pin.sym} 20 -420 0 1 {name=l7 lab=vdd}
+C {lab_pin.sym} 20 -450 0 1 {name=l8 lab=vss}
+T {replica, far lower current density than M1} 110 -455 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 600 -450 0 0 {name=C1 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {lab_pin.sym} 600 -480 0 1 {name=l11 lab=vpass}
 C {lab_pin.sym} 600 -420 0 1 {name=l12 lab=vss}
@@ -170,14 +176,14 @@ C {lab_pin.sym} 20 1120 0 1 {name=l211 lab=vpass}
 C {lab_pin.sym} -20 1150 0 0 {name=l212 lab=vpass}
 C {lab_pin.sym} 20 1180 0 1 {name=l213 lab=copy}
 C {lab_pin.sym} 20 1150 0 1 {name=l214 lab=vss}
-T {replica of the pass switch's V_GS} 110 1145 0 0 0.2 0.2 {}
+T {half of M2 at half its current} 110 1145 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 450 1150 0 0 {name=M29 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 470 1120 0 1 {name=l215 lab=copy}
 C {lab_pin.sym} 430 1150 0 0 {name=l216 lab=level}
 C {lab_pin.sym} 470 1180 0 1 {name=l217 lab=level}
 C {lab_pin.sym} 470 1150 0 1 {name=l218 lab=copy}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 1150 0 0 {name=M30 l=1u w=2u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 1120 0 1 {name=l219 lab=feed}
+C {lab_pin.sym} 920 1120 0 1 {name=l219 lab=vdd}
 C {lab_pin.sym} 880 1150 0 0 {name=l220 lab=level}
 C {lab_pin.sym} 920 1180 0 1 {name=l221 lab=vpre}
 C {lab_pin.sym} 920 1150 0 1 {name=l222 lab=vdd}
@@ -185,7 +191,7 @@ T {feeds the pump, twice M29} 1010 1145 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1350 1150 0 0 {name=C5 model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
 C {lab_pin.sym} 1350 1120 0 1 {name=l223 lab=vpre}
 C {lab_pin.sym} 1350 1180 0 1 {name=l224 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1650 1150 0 0 {name=C8 model=cap_cmim w=4u l=4u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1650 1150 0 0 {name=C8 model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
 C {lab_pin.sym} 1650 1120 0 1 {name=l321 lab=level}
 C {lab_pin.sym} 1650 1180 0 1 {name=l322 lab=vss}
 T {holds level low at power-up} 1740 1145 0 0 0.2 0.2 {}
@@ -231,7 +237,7 @@ C {lab_pin.sym} 20 1750 0 1 {name=l248 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1850 0 0 {name=M36 l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1820 0 1 {name=l249 lab=ring1}
 C {lab_pin.sym} -20 1850 0 0 {name=l250 lab=ring5}
-C {lab_pin.sym} 20 1880 0 1 {name=l251 lab=stop}
+C {lab_pin.sym} 20 1880 0 1 {name=l251 lab=vss}
 C {lab_pin.sym} 20 1850 0 1 {name=l252 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 450 1750 0 0 {name=M37 l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 470 1720 0 1 {name=l253 lab=vdd}
@@ -313,64 +319,3 @@ C {lab_pin.sym} 1370 2120 0 1 {name=l313 lab=clkb}
 C {lab_pin.sym} 1330 2150 0 0 {name=l314 lab=phaseb}
 C {lab_pin.sym} 1370 2180 0 1 {name=l315 lab=vss}
 C {lab_pin.sym} 1370 2150 0 1 {name=l316 lab=vss}
-T {ring stop: en low holds ring1 high} -40 2330 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2450 0 0 {name=M57 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 2420 0 1 {name=l326 lab=vdd}
-C {lab_pin.sym} -20 2450 0 0 {name=l327 lab=en}
-C {lab_pin.sym} 20 2480 0 1 {name=l328 lab=ring1}
-C {lab_pin.sym} 20 2450 0 1 {name=l329 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2550 0 0 {name=M58 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 2520 0 1 {name=l330 lab=stop}
-C {lab_pin.sym} -20 2550 0 0 {name=l331 lab=en}
-C {lab_pin.sym} 20 2580 0 1 {name=l332 lab=vss}
-C {lab_pin.sym} 20 2550 0 1 {name=l333 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 450 2450 0 0 {name=M63 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 470 2420 0 1 {name=l334 lab=vdd}
-C {lab_pin.sym} 430 2450 0 0 {name=l335 lab=en_b}
-C {lab_pin.sym} 470 2480 0 1 {name=l336 lab=feed}
-C {lab_pin.sym} 470 2450 0 1 {name=l337 lab=vdd}
-T {precharge off while stopped} 560 2445 0 0 0.2 0.2 {}
-T {pump enable: M30's current against the reference, with hysteresis} -40 2730 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2850 0 0 {name=M53 l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 2820 0 1 {name=l338 lab=vdd}
-C {lab_pin.sym} -20 2850 0 0 {name=l339 lab=level}
-C {lab_pin.sym} 20 2880 0 1 {name=l340 lab=want}
-C {lab_pin.sym} 20 2850 0 1 {name=l341 lab=vdd}
-T {an eighth of M30} 110 2845 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 450 2850 0 0 {name=M55 l=1u w=0.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 470 2820 0 1 {name=l342 lab=vdd}
-C {lab_pin.sym} 430 2850 0 0 {name=l343 lab=level}
-C {lab_pin.sym} 470 2880 0 1 {name=l344 lab=extra}
-C {lab_pin.sym} 470 2850 0 1 {name=l345 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 450 2950 0 0 {name=M56 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 470 2920 0 1 {name=l346 lab=extra}
-C {lab_pin.sym} 430 2950 0 0 {name=l347 lab=en_b}
-C {lab_pin.sym} 470 2980 0 1 {name=l348 lab=want}
-C {lab_pin.sym} 470 2950 0 1 {name=l349 lab=vdd}
-T {doubles M53 while running} 560 2845 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 2950 0 0 {name=M54 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 2920 0 1 {name=l350 lab=want}
-C {lab_pin.sym} 880 2950 0 0 {name=l351 lab=nref}
-C {lab_pin.sym} 920 2980 0 1 {name=l352 lab=vss}
-C {lab_pin.sym} 920 2950 0 1 {name=l353 lab=vss}
-T {half the reference} 1010 2945 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1350 2850 0 0 {name=M59 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1370 2820 0 1 {name=l354 lab=vdd}
-C {lab_pin.sym} 1330 2850 0 0 {name=l355 lab=want}
-C {lab_pin.sym} 1370 2880 0 1 {name=l356 lab=en_b}
-C {lab_pin.sym} 1370 2850 0 1 {name=l357 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1350 2950 0 0 {name=M60 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1370 2920 0 1 {name=l358 lab=en_b}
-C {lab_pin.sym} 1330 2950 0 0 {name=l359 lab=want}
-C {lab_pin.sym} 1370 2980 0 1 {name=l360 lab=vss}
-C {lab_pin.sym} 1370 2950 0 1 {name=l361 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 2850 0 0 {name=M61 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 2820 0 1 {name=l362 lab=vdd}
-C {lab_pin.sym} 1780 2850 0 0 {name=l363 lab=en_b}
-C {lab_pin.sym} 1820 2880 0 1 {name=l364 lab=en}
-C {lab_pin.sym} 1820 2850 0 1 {name=l365 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 2950 0 0 {name=M62 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 2920 0 1 {name=l366 lab=en}
-C {lab_pin.sym} 1780 2950 0 0 {name=l367 lab=en_b}
-C {lab_pin.sym} 1820 2980 0 1 {name=l368 lab=vss}
-C {lab_pin.sym} 1820 2950 0 1 {name=l369 lab=vss}

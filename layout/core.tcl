@@ -495,8 +495,7 @@ proc rchain {name w l n x y} {
 # sense
 
 # three rows: the pass switch, its driver and the sense inverter at the bottom, the pump's ring oscillator
-# and clock drivers above it, and the pump switches with the vpass level loop and its band comparator under
-# the capacitors
+# and clock drivers above it, and the pump switches with the vpass level loop under the capacitors
 cell_begin sense 2 {sense det anode pgate pgateb shift shiftb vss vpass holdb passb vdd} \
     {sense pgate pgateb shift shiftb pass passb ctrls hold holdb vdd vss}
 skip 1.0
@@ -536,10 +535,8 @@ foreach {net x} {shiftb 5.0 shift 7.6 pgateb 15.0 pgate 24.4 sense 33.0 passb 42
 }
 
 # ring oscillator and clock drivers, each inverter's pMOS beside its nMOS and the ring folded (1 5 2 4 3)
-# so that no stage reaches further than the next but one. The enable inverters stand at the right end,
-# under the comparator.
-row_begin 1 {ring1 ring2 ring3 ring4 ring5 phase/en phaseb/en_b clka/stop clkb vss vdd} \
-    {ring5/want ring1 ring2 ring3/en_b ring4 phase phaseb/en}
+# so that no stage reaches further than the next but one
+row_begin 1 {ring1 ring2 ring3 ring4 ring5 phase phaseb clka clkb vss vdd} {ring5 ring1 ring2 ring3 ring4 phase phaseb}
 tie ptap vss
 skip 0.2
 set x1 $C(x)
@@ -564,11 +561,9 @@ set x1 $C(x)
 tie ntap vdd
 mos M45 sg13_lv_pmos 0.3 0.13 1 {D phase G ring5 S vdd}
 mos M35 sg13_lv_pmos 0.15 2 1 {D ring1 G ring5 S vdd}
-mos M57 sg13_lv_pmos 0.15 0.13 1 {D ring1 G en S vdd}       ;# first stage is a nand with en
 nwell $x1 [expr {$C(x) - 0.6}]
 skip 0.2
-mos M36 sg13_lv_nmos 0.15 2 1 {D ring1 G ring5 S stop}
-mos M58 sg13_lv_nmos 0.3 0.13 1 {D stop G en S vss}
+mos M36 sg13_lv_nmos 0.15 2 1 {D ring1 G ring5 S vss}
 mos M44 sg13_lv_nmos 0.15 2 1 {D ring5 G ring4 S vss}
 skip 0.2
 set x1 $C(x)
@@ -589,27 +584,19 @@ nwell $x1 [expr {$C(x) - 0.6}]
 skip 0.2
 mos M40 sg13_lv_nmos 0.15 2 1 {D ring3 G ring2 S vss}
 tie ptap vss
-mos M62 sg13_lv_nmos 0.15 0.13 1 {D en G en_b S vss}
-mos M60 sg13_lv_nmos 0.15 0.13 1 {D en_b G want S vss}
-skip 0.2
-set x1 $C(x)
-mos M59 sg13_lv_pmos 0.3 0.13 1 {D en_b G want S vdd}
-mos M61 sg13_lv_pmos 0.3 0.13 1 {D en G en_b S vdd}
-tie ntap vdd
-nwell $x1 [expr {$C(x) - 0.6}]
-foreach {net x} {phaseb 7.0 phase 12.2 ring5 28.6 ring1 33.0 ring4 41.5 ring2 50.9 ring3 55.0 en 64.0} {
+foreach {net x} {phaseb 7.0 phase 12.2 ring5 26.0 ring1 30.0 ring4 38.0 ring2 47.4 ring3 51.0} {
     link $net $x {S N}
 }
 
-# pump switches, start-up charger, level loop and band comparator
-row_begin 2 {vpass vdd copy vqd start/want topa/extra topb/feed vpre level nref vss} \
-    {topa/en_b topb vpass vss vpre level nref start vdd}
+# pump switches, start-up charger and level loop
+row_begin 2 {vpass vdd copy vqd start topa topb vpre level nref vss} {topa topb vpass vss vpre level nref start vdd}
 skip 1.0
 set x1 $C(x)
 mos M6 sg13_hv_nmos 2 0.45 1 {D start G vdd S vqd}
 mos M4 sg13_hv_nmos 1 0.45 1 {D start G vpass S vdd}
 mos M3 sg13_hv_nmos 1 0.45 1 {D vqd G start S vpass}
-mos M28 sg13_hv_nmos 1 0.45 1 {D vpass G vpass S copy}      ;# the replica
+mos M2 sg13_hv_nmos 2 0.45 1 {D vpass G vpass S vdd}
+mos M28 sg13_hv_nmos 1 0.45 1 {D vpass G vpass S copy}      ;# replica copy beside the replica
 ring ptap vss $x1 [expr {$C(x) - 0.6}]
 skip 3.0
 set x1 $C(x)
@@ -631,11 +618,7 @@ isowell $x1 [expr {$C(x) - 0.6}] vdd vpre vss
 skip 3.0
 set x1 $C(x)
 tie ntap vdd
-mos M63 sg13_lv_pmos 1.5 0.13 2 {D feed G en_b S vdd}
-mos M30 sg13_lv_pmos 2 1 2 {D vpre G level S feed}
-mos M53 sg13_lv_pmos 0.5 1 1 {D want G level S vdd}          ;# comparator copies of M30
-mos M55 sg13_lv_pmos 0.25 1 1 {D extra G level S vdd}
-mos M56 sg13_lv_pmos 0.3 0.13 1 {D want G en_b S extra}
+mos M30 sg13_lv_pmos 2 1 2 {D vpre G level S vdd}
 nwell $x1 [expr {$C(x) - 0.6}]
 skip 1.8
 set x1 $C(x)
@@ -646,28 +629,25 @@ skip 1.6
 tie ptap vss
 mos M27 sg13_lv_nmos 0.5 2 1 {D level G nref S vss}
 mos M26 sg13_lv_nmos 0.5 2 2 {D nref G nref S vss}
-mos M54 sg13_lv_nmos 0.5 2 1 {D want G nref S vss}
 
-# supplies and vpass through all three rows, the comparator down to its inverters
+# supplies and vpass through all three rows
 link vpass 53.0 {S1 S N}
 link vdd 44.6 {S1 N1 S2 S N}
 link vss 46.4 {S1 N1 S2 S N}
-link want 66.4 {N2 S}
-link en_b 65.2 {S2 N2 N}
 
-# capacitors above the rows: flying capacitors over the clock drivers, reservoir, level and precharge
+# capacitors above the rows: flying capacitors over the clock drivers, reservoir, precharge and level
 set y 46.0
 mim C6 20 20 0.0 $y {topa 19.0 {N S}} {clka 9.8 S2}
 mim C7 20 20 22.2 $y {topb 31.0 {N S}} {clkb 23.0 S2}
 mim C1 20 20 44.4 $y {vpass 53.0 N} {vss 56.0 N}
-mim C8 4 4 67.6 $y {level 69.2 {N S}} {vss 71.0 N}
-mim C5 7 7 74.8 $y {vpre 78.2 {N S}} {vss 80.2 N}
+mim C5 7 7 66.6 $y {vpre 70.0 {N S}} {vss 72.0 N}
+mim C8 6 6 75.8 $y {level 79.0 {N S}} {vss 81.0 N}
 
 # reference resistor right of the rows, from vdd in the bottom row to nref
-lassign [rchain R2 0.5 40 5 77.2 -7.2] xa ya xb yb
+lassign [rchain R2 0.5 40 5 66.0 -7.2] xa ya xb yb
 drop S1 vdd $xa $ya
 drop S nref $xb $yb
-cell_end {start 3.6 nref 73.0} {anode pass hold ctrls det vpass vqd vdd vss}
+cell_end {start 3.6 nref 59.0} {anode pass hold ctrls det vpass vqd vdd vss}
 
 # hlshift
 

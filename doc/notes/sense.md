@@ -2,9 +2,9 @@
 
 The sense cell connects the SPAD anode to a thin-oxide sense node through the thick-oxide pass switch M1
 (sg13_hv_nmos, 4u/0.45u). The gate of M1 is driven to vpass, which is vdd plus the V_GS of the diode-connected
-replica M28 (sg13_hv_nmos, 1u/0.45u) at about 0.75 uA. vpass is fed from vdd by a charge pump and held by the
+replica M2 (sg13_hv_nmos, 2u/0.45u) at about 1 uA. vpass is fed from vdd by a regulated charge pump and held by the
 reservoir C1 (cap_cmim, 20u by 20u, about 0.6 pF), so it does not depend on vq. M1 carries the current of the sense
-resistor and the floor at a far higher density than M28 carries its bias, so the sense node stops below vdd even
+resistor and the floor at a far higher density than M2 carries its bias, so the sense node stops below vdd even
 with the anode at vq. The sense resistor M18 (0.3u/1u, gate ctrls), the floor M19 (0.15u/1.5u, gate vdd) and the
 ratioed inverter M20 (4u/0.5u) with its weak load M21 (0.15u/1u) are sg13_lv devices. While hold is high, M22 holds
 the sense node low and M23 holds det high.
@@ -25,52 +25,42 @@ between vpass and vss. The last stage, M16, holds pgate to vpass while the anode
 
 ## vpass pump
 
-A five-stage ring oscillator of long-channel inverters (M35 to M44, about 60 MHz on the schematic and 37 MHz
-drawn) drives two complementary clocks (M45 to M52) onto the bottom plates of the flying capacitors C6 and C7. The
-top plates form a cross-coupled doubler: M31 and M32 precharge them to vpre, and M33 and M34 pass the high one to
-vpass, so vpass can rise to vpre + vdd. M31 and M32 sit in an isolated p-well (D1) with their bodies at vpre, so
-their threshold carries no body effect.
+A five-stage ring oscillator of long-channel inverters (M35 to M44, about 60 MHz at every corner) drives two
+complementary clocks (M45 to M52) onto the bottom plates of the flying capacitors C6 and C7. The top plates form a
+cross-coupled doubler: M31 and M32 precharge them to vpre, and M33 and M34 pass the high one to vpass, so vpass can
+rise to vpre + vdd. M31 and M32 sit in an isolated p-well (D1) with their bodies at vpre, so their threshold carries
+no body effect. With their bodies at vss they charged a top plate only to a threshold below the opposite plate,
+which starved the pump while vpass was low (see Design failures). The pump runs all the time. It is regulated
+through its precharge supply rather than its clock, because every charge packet then stays small, and the ripple on
+vpass stays within 10 to 20 mV.
 
-The charge that the pump delivers in each half cycle is the charge that the top plates take from vpre, so the
-current of M30 into vpre sets the pump current, and the packets stay small near the target. M30 is controlled by
-the replica. M28 runs from vpass at the current that M27 sinks, half the reference of R2 and M26, and M29 shifts its
-source down by one lv pMOS V_GS to the node level. Level follows vpass one to one, and M30 mirrors M29 when vpass
-equals vdd plus the V_GS of M28. Below that M30 turns on, above it M30 turns off.
+The charge that the pump delivers to vpass in each cycle is the charge that the top plates take from vpre, so the
+current of M30 into vpre sets the pump current. M30 is controlled by a copy of the replica. M28 (half the width of
+M2) runs from vpass at the current that M27 sinks, half the reference of R2 and M26, and M29 shifts its source down
+by one lv pMOS V_GS. M30 mirrors M29 when vpass equals vdd plus the V_GS of M28 at that current, which is the V_GS of
+M2 at twice it. Above that level M30 turns off exponentially and below it M30 turns on, so the replica current stays
+near the reference (0.5 to 1.9 uA from ss_cold to ff_hot) while the pump delivers from nothing to the pass gate
+charge at 40 Mcounts/s. The loop has a gain of a few only, so it needs no compensation.
 
-The ring runs only while vpass is below its band. M53 is an eighth of M30 on the same gate, and its current against
-M54, a copy of M27, sets the node want, so want is high while M30 would deliver more than a set current. Two
-inverters give en_b and en. The first ring stage is a NAND of ring5 and en (M57 and M58), so with en low every ring
-node, buffer and clock plate stands still, and M63 cuts M30 from vdd, so vpre cannot charge up while the ring stands
-and the first packet after a restart stays small. While the ring runs, M55 and M56 add half again to M53, so it
-stops only once M30's current has fallen to two thirds of the level at which it started. That hysteresis and the
-first packet after a restart set a band of 87, 65 and 126 mV at tt, ss_cold and ff_hot (schematic, vq 2.5 V, pass
-on, over 600 ns while idle). The only standing load on vpass is the replica chain, so C1 holds vpass for a few
-hundred ns between bursts while the channel is idle, and the ring runs after every pass turn-on and while counting
-fast. Idle, the cell then draws 5.9 uA from vdd at tt against 10.5 uA with the ring running all the time.
-
-At power-up C8 holds level low against the gate capacitance of M30 while vdd ramps, so want and en are high from
-the start and the pump runs at its full current until vpass reaches its band.
+While vpass is well below its level, M28 is off, M27 pulls level to ground and M30 is fully on, so the pump runs at
+its full current without a separate bypass. At power-up the gate capacitance of M30 couples level up with vdd, and
+M27 alone took about 60 ns to discharge it. C8 from level to vss keeps level near a quarter of vdd during the ramp,
+so M30 conducts from the start. C8 is small enough that vpass overshoots its level by at most about 20 mV.
 
 The start-up charger M3 to M5 lifts vpass from vqd while vpass is below its level, so that the operating point of
 a testbench has vpass near its level for vq of 2.5 V and above. It also shortens the start-up whenever vq is up.
-At vq = 3.3 V it holds vpass in the band by itself and the ring does not run while idle. M3 is an nMOS follower,
-but with vqd at 0 V and start pulled to vdd by M4 it would conduct from vpass back into vqd. M6 ties start to vqd
-whenever vqd is below vdd by a threshold, so M3 stays off until vq is up.
+M3 is an nMOS follower, but with vqd at 0 V and start pulled to vdd by M4 it would conduct from vpass back into
+vqd. M6 ties start to vqd whenever vqd is below vdd by a threshold, so M3 stays off until vq is up.
 
 | device | size | reason |
 |---|---|---|
 | C1 | cap_cmim 20u by 20u | about 0.6 pF, 100 mV droop per pass turn-on; 22u started 12 ns later at ss_hot_low |
 | R2 | rhigh 0.5u by 200u | reference, 1.3 uA at tt |
 | M26, M27 | lv nMOS 0.5u/2u, m = 2 and 1 | long mirror, halves the reference |
-| M28 | hv nMOS 1u/0.45u | replica of the pass switch's V_GS; 0.3u gave a 19 mV offset sigma |
-| M29, M30 | lv pMOS 2u/1u, m = 1 and 2 | wide for weak inversion, which steepens the loop |
-| M63 | lv pMOS 3u/0.13u | cuts M30 while the ring stands; 1u slowed the start-up by 10% |
-| C8 | cap_cmim 4u by 4u | about 25 fF, holds level low at power-up; 6u delayed the restart after a load step |
+| M28 | hv nMOS 1u/0.45u | copy of M2 at half its width, matched V_GS and body effect |
+| M29, M30 | lv pMOS 2u/1u, m = 1 and 2 | wide for weak inversion, which steepens the loop; the ratio sets the idle replica current |
+| C8 | cap_cmim 6u by 6u | about 55 fF, holds level low against the gate of M30 during the vdd ramp |
 | C5 | cap_cmim 7u by 7u | small, so little charge is left on vpre when the loop backs off |
-| M53, M55 | lv pMOS 0.5u/1u and 0.25u/1u | an eighth of M30, and half again while running for the hysteresis |
-| M54 | lv nMOS 0.5u/2u | copy of M27 |
-| M56, M59 to M62 | lv, minimum | hysteresis switch and the two enable inverters |
-| M57, M58 | lv pMOS 0.15u/0.13u, nMOS 0.3u/0.13u | NAND of the first ring stage, short so the ring keeps its speed |
 | M31, M32 | hv nMOS 2u/0.45u, bodies at vpre | precharge switches; 4u drew 1.1 uA more from vdd for 8% faster start-up |
 | D1 | isolbox 6u by 6u, n-well at vdd | isolated p-well of M31 and M32, so their bodies can follow vpre |
 | M33, M34 | hv pMOS 4u/0.4u | output switches, gate drive about vdd; 8u gave only 15% more pump current |
@@ -82,24 +72,6 @@ whenever vqd is below vdd by a threshold, so M3 stays off until vq is up.
 | M4, M5 | hv nMOS 1u/0.45u, hv pMOS 0.3u/4u | turn the charger off near the vpass level |
 | M6 | hv nMOS 2u/0.45u, gate vdd | holds start at vqd while vqd is low, wider than M4 so it wins |
 
-Start-up and load step (`signoff sim signoff/bhiqa.toml sense_startup --corner tt,ss_cold,ff_hot`, drawn cell
-extracted). Start-up runs from the start of the first supply ramp until vpass first reaches 95% of its level, the
-mean of 350 to 450 ns. The load is 3 uA on vpass from 450 to 600 ns, a little more than the pass gate takes at
-40 Mcounts/s.
-
-| corner | vdd first (ns) | vq first (ns) | band while idle (%) | lowest vpass under the load (%) | highest after it (%) |
-|---|---|---|---|---|---|
-| tt | 94 | 68 | -3.7 to +2.6 | -8.1 | +2.6 |
-| ss_cold | 164 | 117 | -0.7 to +0.7 | -8.8 | +2.4 |
-| ff_hot | 61 | 60 | -2.5 to +2.6 | -7.6 | +4.0 |
-
-The free-running pump of the previous design, run in the same testbench, started in 94, 155 and 75 ns (vdd first)
-and dropped 4.4, 5.5 and 3.8% under the load, because its ring was already running when the load came. The gated
-ring starts again only once level has followed vpass down past the comparator, which takes tens of ns. Counting at
-40 Mcounts/s, the train testbench's margin at vq = 1.5 V is 0.439, 0.376 and 0.493 V (tt, ss_cold, ff_hot), against
-0.438, 0.348 and 0.492 V for the previous design, in a scratch copy of `benches/sense_train.spice` with its
-period at 25 ns.
-
 ## ControlS
 
 The datasheet value is ctrls = 0.6 V. Any value from 0 V to vdd keeps the sense node at least 24 mV below vdd with
@@ -109,11 +81,36 @@ about 63 uA at ff_hot, below the 100 uA latch current of the diode, so an avalan
 ## Results
 
 Both sense testbenches start from a power-up, so neither needs an operating point: vdd, vqd and ctrls ramp from
-0 V over 2 ns, the diode bias over 100 ns, and the anode is held at ground while the pump starts. In
-`benches/sense.spice` the reset nMOS lets go of the anode at 200 ns, the photon comes at 250 ns and the anode is
-lifted to vq at 280 ns. The trip point is the sense node voltage at which det crosses vdd/2 in a second copy of the
-cell whose vpass is held at vdd + 0.8 V and whose anode is ramped from 0 to 1.2 V and back, taken as the mean of
-the two crossings. It is within 3 mV of the DC sweep used before.
+0 V over 2 ns, the diode bias over 100 ns, and the anode is held at ground while the pump starts. The trip point is
+taken from the cell under test. The clamp is released at 150 ns while the reset nMOS still holds the anode, and the
+bench walks the anode from 0.15 V to 0.5 V and back through that device's source (its gate at 3.3 V). The trip
+point is the mean of the sense node at the fall and at the rise of det, which cancels most of the delay of det.
+The reset nMOS lets go at 245 ns, the photon comes at 250 ns, and the anode is lifted to vq at 280 ns.
+sense_margin_v is the avalanche's own peak (250 to 280 ns) minus the trip point, and sense_headroom_v is vdd minus
+the highest of that peak and the lifted anode's (280 to 300 ns). The train testbench takes its trip point in the
+same way from 1365 to 1452 ns, after the tenth photon.
+
+Sense testbench, drawn cell extracted, ctrls = 0.6 V (`signoff sim signoff/bhiqa.toml sense --corner
+tt,ss_cold,ff_hot --at vq=1.5,2.5,3.3`, 5 to 7 CPU s a run):
+
+| corner | vq (V) | vpass (V) | trip_v (V) | sense_headroom_v (V) | sense_margin_v (V) | detect_ns |
+|---|---|---|---|---|---|---|
+| tt | 1.5 | 2.036 | 0.307 | 0.128 | 0.558 | 0.597 |
+| tt | 2.5 | 2.036 | 0.307 | 0.101 | 0.782 | 0.321 |
+| tt | 3.3 | 2.035 | 0.307 | 0.081 | 0.802 | 0.247 |
+| ss_cold | 1.5 | 1.960 | 0.381 | 0.106 | 0.482 | 0.684 |
+| ss_cold | 2.5 | 1.962 | 0.381 | 0.080 | 0.604 | 0.348 |
+| ss_cold | 3.3 | 1.963 | 0.381 | 0.061 | 0.624 | 0.264 |
+| ff_hot | 1.5 | 2.118 | 0.221 | 0.145 | 0.643 | 0.517 |
+| ff_hot | 2.5 | 2.118 | 0.221 | 0.111 | 0.978 | 0.297 |
+| ff_hot | 3.3 | 2.118 | 0.221 | 0.092 | 1.000 | 0.234 |
+
+At vq = 1.5 V the avalanche lifts the anode only to the excess bias of 1.0 V, so its own peak is lower than the
+lifted anode's, and the margin is 0.48 V at ss_cold where the former testbench, which took the highest sense node
+of both phases, printed 0.594 V. The tables below come from the former testbenches, which took the trip point from
+a second copy of the cell with its vpass held by the bench and its anode ramped from 0 to 1.2 V and back, and
+stepped at 5 ps (sense) and 20 ps (train). On the same netlist the train testbench as it is now gives a train
+margin within 0.3 mV of the former one at tt and ss_cold, vq 1.5 V, in a quarter of the CPU time.
 
 Sense testbench, schematic, ctrls = 0.6 V (vpass ripple from 200 to 250 ns):
 
@@ -167,61 +164,19 @@ The cell is drawn by `layout/core.tcl` in three device rows, each with its own t
 the five MIM capacitors, and `layout/rhigh_layers.py` completes the rhigh layers of the GDS. The bottom row holds the vpass n-well of
 the pass gate driver, the thick-oxide ring with the pass switch M1 at its edge, and beside it the thin-oxide sense
 devices and the pass inverter. The middle row holds the ring oscillator and clock drivers, each pMOS beside its
-nMOS and the ring folded in the order 1, 5, 2, 4, 3. The enable devices of the first stage stand beside it, M57 in
-the n-well next to M35 and M58 next to M36, and the enable inverters M59 to M62 stand at the right end of the row,
-under the comparator. The top row holds the charger with the replica M28, the pump switches, the isolated p-well of
-M31 and M32, and the level loop with the band comparator. M63, M30 and the comparator pMOS M53, M55 and M56 share
-one n-well at vdd, with M53 and M55 beside M30, of which they are scaled copies. M29 follows in its own n-well at
-copy, and M54 stands beside M27 and M26 on their p-tap, so that the three mirror nref together. C8 stands left of
-C5, nearer the level loop, which shortens each level track by about 9 um. R2 is five straight rhigh segments of
-0.5u by 40u in series, standing to the right of the rows below C5.
+nMOS and the ring folded in the order 1, 5, 2, 4, 3, and the top row the charger, the replica pair, the pump
+switches, the isolated p-well of M31 and M32 and the level loop. R2 is five straight rhigh segments of 0.5u by 40u
+in series, standing to the right of the rows.
 
-The area (`sense.area_um2`) is 6261 um², 83.0 um by 75.4 um, the same as before the ring was gated. The new devices
-fill the right ends of the two upper rows, which were shorter than the capacitor strip, their nets share track
-lanes with short nets of the left half, and R2 moved 11.2 um to the right. M20 is drawn as four fingers of 1u and
-M63 as two fingers of 1.5u, because the fingers of the top row are at most 2 um tall. The comparison merges them
-into the schematic's single 4u and 3u devices. The 2 fF wire estimates on sense, det and pgate were removed from
-the schematic, so the schematic figures below differ slightly from those under Results, which still include them.
+The area (`sense.area_um2`) is 6261 um², 83.0 um by 75.4 um. M20 is drawn as four fingers of 1u, which LVS merges
+into the schematic's single 4u device. The 2 fF wire estimates on sense, det and pgate were removed from the
+schematic, so the schematic figures below differ slightly from those under Results, which still include them.
 
 signoff's LVS stops at the isolbox D1, so the cell is simulated from its own extraction (`build/own/sense.spice`,
 Magic's flat extraction with the drawn deep n-well added as an isolbox of 7.62 um by 6.1 um, the size the schematic
 now carries). The pex check of `signoff run signoff/sense.toml` compares that netlist with the schematic and
 passes. The capacitors of the rhigh bodies, which touch no device, are left out of it, because they made the
 start-up testbench's operating point singular.
-
-Wiring capacitance of the pump's control nets in `build/own/sense.spice`, the sum of the extracted capacitors on
-each net:
-
-| net | total (fF) | to vss (fF) | to vdd (fF) | largest to another net (fF) |
-|---|---|---|---|---|
-| level | 16.1 | 7.6 | 1.5 | vpre 2.6, nref 1.8 |
-| want | 7.1 | 1.9 | 0.5 | extra 1.5, en_b 0.9 |
-| en | 9.3 | 5.2 | 1.3 | en_b 1.3, ring4 0.6 |
-| en_b | 10.4 | 4.7 | 1.9 | en 1.3, want 0.9, level 0.5 |
-| ring1 | 5.0 | 2.4 | 1.4 | ring4 0.5, ring5 0.4 |
-| feed | 4.3 | 0.5 | 1.8 | vpre 1.5 |
-
-The five ring nodes carry 4.7 to 5.6 fF, against 4.1 to 5.6 fF before the ring was gated, and level 16.1 fF
-against 18.6 fF.
-
-Sense testbench at tt, extracted cell (`signoff sim signoff/sense.toml sense --corner tt`) against the schematic
-(the same with `--schematic`):
-
-| vq (V) | netlist | vpass (V) | ripple (mV) | trip_v (V) | sense_peak_v (V) | sense_headroom_v (V) | sense_margin_v (V) | detect_ns |
-|---|---|---|---|---|---|---|---|---|
-| 1.5 | extracted | 2.019 | 27.5 | 0.307 | 1.035 | 0.165 | 0.728 | 0.587 |
-| 1.5 | schematic | 1.977 | 28.3 | 0.292 | 0.985 | 0.215 | 0.693 | 0.515 |
-| 2.5 | extracted | 2.008 | 27.4 | 0.307 | 1.062 | 0.138 | 0.755 | 0.317 |
-| 2.5 | schematic | 1.968 | 28.2 | 0.292 | 1.015 | 0.185 | 0.723 | 0.282 |
-| 3.3 | extracted | 2.012 | 13.1 | 0.307 | 1.087 | 0.113 | 0.780 | 0.245 |
-| 3.3 | schematic | 2.011 | 0.1 | 0.292 | 1.074 | 0.126 | 0.782 | 0.217 |
-
-vpass settles about 40 mV higher in the extracted cell at vq = 1.5 and 2.5 V. At vq = 3.3 V the schematic's vpass
-shows no ripple in the window, while the extracted cell's ripples by 13 mV. The other corners were not run with the
-gated ring yet.
-
-The tables and the ring frequencies below were taken with the free-running ring and the replica M2, before the ring
-was gated.
 
 Sense testbench, sense_margin_v (V), extracted layout against the schematic from `signoff sim signoff/sense.toml
 sense --corner tt,ss_cold,ff_hot --at vq=1.5,2.5,3.3 --schematic`:
@@ -254,6 +209,16 @@ train testbench at vq = 1.5 V, extracted cell (scratch configuration with sense_
 | ss_cold | schematic | 0.370 | 14.5 | 1.910 | 7.6 | 100 | 109 | 93 | 6.4 |
 
 ## Design failures
+
+**Pump that idles between counts.** A ring stopped while vpass was within its band (a current comparator on
+the level node, a NAND first stage, the precharge supply cut while stopped, M2 removed) cut the cell's idle vdd
+current from 10.5 to 5.9 uA at tt and the channel testbench's CPU time by a third, but it was withdrawn. Drawn and
+extracted, its ring restarted only tens of ns after a pass turn-on had taken its charge from C1, because the level
+node follows vpass down slowly, so at ss_cold vpass was still at 1.78 V when a prompt photon came 20 ns after the
+arm and at 1.51 V at the armed instant, and a photon there was counted 311 ps late (row arm_shift, at most 100 ps;
+66 ps with the free-running ring). Under a 3 uA load on vpass it sagged 8 to 9% against 4 to 6%, and at 10
+Mcounts/s it saved no power, because the ring ran after every count. The schematic had hidden the sag: there the
+armed photon was 4 ps late. The findings of the review of that change are P1 to P5 in `doc/design_review.rst`.
 
 **Pass gate translator after extraction.** With the drawn cell in the channel, a photon at the armed instant was
 counted 2.5 ns late at every corner (arm_shift 2496 to 2616 ps, `signoff run signoff/bhiqa.toml --only spec`). The
