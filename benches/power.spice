@@ -10,6 +10,9 @@ vgate gate_n 0 pwl(0 0 10n 0 10.1n {vdd})
 vrange range_n 0 {vdd}
 vphoton photon 0 pulse(0 1 30n 20p 20p 180p 100n)
 
+* a truncation tolerance of 20 instead of 7 moves none of the figures by 1%, and saves a sixth of the run
+.options trtol=20
+
 .control
 save v(vdd) v(vqd) v(vql) i(vvdd) i(vvqd) i(vvql) v(count)
 tran 50p 330n 0 1n

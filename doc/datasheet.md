@@ -172,7 +172,7 @@ spread of a 194-photon train. The figures and `count_loss.png` are from `make co
 ![counted against true rate](count_loss.png)
 
 A photon that finds the reset avalanches against the reset nMOS until the reset ends, and its charge grows with
-ControlR. In `make reset_charge` (`benches/reset_photon.spice`, drawn core extracted, at commit 221cbb5) the
+ControlR. In `make reset_charge` (`benches/reset_photon.spice`, drawn core extracted, at commit e290d7b) the
 photon comes as soon as the reset has brought the anode 0.1 V below the excess bias, and its charge is counted
 from then until the reset ends. A normal avalanche is 1.08 pC at tt and 1.20 pC at ss_cold.
 
@@ -181,11 +181,11 @@ from then until the reset ends. A normal avalanche is 1.08 pC at tt and 1.20 pC 
 | reset at tt (ns) | 1.66 | 2.48 | 5.57 | 9.85 | 9.92 |
 | charge at tt (pC) | 1.43 | 2.85 | 8.27 | 15.8 | 15.9 |
 | reset at ss_cold (ns) | 2.77 | 4.57 | 12.0 | 15.7 | 15.7 |
-| charge at ss_cold (pC) | 1.50 | 3.48 | 12.1 | 16.4 | 16.4 |
+| charge at ss_cold (pC) | 1.50 | 3.49 | 12.2 | 16.5 | 16.5 |
 
 At the longest reset that is 14 times a normal avalanche, and it adds to the afterpulsing of the diode. The
 channel does not end the reset early when that happens, so a system that needs a low afterpulsing probability keeps
-ControlR low. The photon is still counted once, 1.2 to 2.6 ns after the reset ends.
+ControlR low. The photon is still counted once, 1.2 to 2.2 ns after the reset ends.
 
 ## Power
 
@@ -203,28 +203,29 @@ the drawn core extracted. The specification's limit is 120 uW at tt.
 
 The power at tt splits as follows over the blocks and the two domains (`make power_split`, which reruns the power
 testbench on a copy of the channel whose instances take vdd, vqd and vql through sources of their own, at commit
-221cbb5 with the drawn core extracted; the sum is the testbench's logic power). The vql column is negative because
+e290d7b with the drawn core extracted; the sum is the testbench's logic power). The vql column is negative because
 current flows from the high-side logic into that rail, which counts against the power drawn from vqd.
 
 | block | vdd (uW) | vqd (uW) | vql (uW) | total (uW) | share |
 |---|---|---|---|---|---|
-| sense and vpass pump | 23.95 | 0.01 | 0.00 | 23.96 | 35% |
+| sense and vpass pump | 24.07 | 0.00 | 0.00 | 24.07 | 36% |
 | low-to-high translator (L2) | 0.00 | 14.71 | -2.40 | 12.31 | 18% |
-| high-to-low translator | 1.99 | 13.72 | -3.64 | 12.08 | 18% |
-| quench driver | 0.00 | 10.84 | -5.65 | 5.19 | 8% |
+| high-to-low translator | 1.99 | 13.72 | -3.64 | 12.07 | 18% |
+| quench driver | 0.00 | 10.84 | -5.65 | 5.20 | 8% |
 | hold-off cell | 3.20 | 0.00 | 0.00 | 3.20 | 5% |
-| glue gates and input buffers | 3.11 | 0.00 | 0.00 | 3.11 | 5% |
+| glue gates and input buffers | 3.12 | 0.00 | 0.00 | 3.12 | 5% |
 | latches | 2.99 | 0.00 | 0.00 | 2.99 | 4% |
 | reset driver | 2.70 | 0.00 | 0.00 | 2.70 | 4% |
 | reset cell | 1.16 | 0.00 | 0.00 | 1.16 | 2% |
 | count buffer | 0.96 | 0.00 | 0.00 | 0.96 | 1% |
 | Gate delay of L1 | 0.00 | 0.00 | 0.00 | 0.00 | 0% |
-| all | 40.06 | 39.28 | -11.69 | 67.65 | 100% |
+| all | 40.18 | 39.27 | -11.69 | 67.77 | 100% |
 
-The sense cell takes a third, most of it in the vpass pump, whose ring runs after every pass turn-on at this rate.
-Idle, the pump's ring stands, and the cell draws 5.9 uA at tt against 10.5 uA with a free-running ring (schematic,
-`doc/notes/sense.md`). The two translators and the quench driver, the high side's switching charge, take another
-44%.
+The sense cell takes a third, about half of it in the vpass pump, whose ring runs all the time (12.7 uW idle at
+tt, `doc/notes/sense.md`). The two translators and the quench driver, the switching charge of the high side, take
+another 44%. The eighteen delay cells of L1's Gate delay switch only with Gate and draw no measurable power here.
+A pump that stops between counts was built and withdrawn (`doc/notes/sense.md`): at this rate its ring ran after
+every count and it saved nothing.
 
 ## Layout
 
