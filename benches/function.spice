@@ -31,7 +31,7 @@ vphoton photon 0 pwl(0 0
 + 323n 0 323.02n 1 323.2n 1 323.22n 0  345n 0 345.02n 1 345.2n 1 345.22n 0
 + 352n 0 352.02n 1 352.2n 1 352.22n 0  440n 0 440.02n 1 440.2n 1 440.22n 0)
 
-* a truncation tolerance of 20 instead of 7 moves none of the figures by 1%, and saves a sixth of the run
+* a truncation tolerance of 20 rather than 7 moves none of the figures by 1% at tt and ss_cold, in fewer steps
 .options trtol=20
 
 .control

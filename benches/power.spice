@@ -10,7 +10,7 @@ vgate gate_n 0 pwl(0 0 10n 0 10.1n {vdd})
 vrange range_n 0 {vdd}
 vphoton photon 0 pulse(0 1 30n 20p 20p 180p 100n)
 
-* a truncation tolerance of 20 instead of 7 moves none of the figures by 1%, and saves a sixth of the run
+* a truncation tolerance of 20 rather than 7 moves none of the figures by 1% at tt and ss_cold, in fewer steps
 .options trtol=20
 
 .control

@@ -37,7 +37,7 @@ ccount_b count_b 0 50f
 xcountload_b count_n_b count_b bench_vdd 0 sg13g2_inv_1
 xdut_b anode_b vq_b vq_b vql_b vdd_b 0 gate_b range_b ctrls ctrlq ctrlr count_b bhiqa
 
-* a truncation tolerance of 20 instead of 7 moves none of the figures by 1%, and saves a sixth of the run
+* a truncation tolerance of 20 rather than 7 moves none of the figures by 1% at tt and ss_cold, in fewer steps
 .options trtol=20
 
 .control
