@@ -260,7 +260,7 @@ The reset nMOS is sized to move 0.65 pF (the diode and up to 0.15 pF of the chan
 vq to 50 mV within 2.5 ns at every corner. The reset ends on its own delay, whatever the anode, so a larger diode
 needs a longer reset, set by ControlR. The table gives the lowest ControlR at which the reset outlasts the
 discharge to 50 mV by 0.5 ns, in steps of a tenth of vdd (`make reset_window`, the reset cell and the reset
-driver on the schematic and the drawn cell, vq = 2.5 V, at commit 221cbb5).
+driver on the schematic and the drawn cell, vq = 2.5 V, at commit e290d7b).
 
 | diode | 0.5 pF | 1 pF | 2 pF |
 |---|---|---|---|
