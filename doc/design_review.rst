@@ -11,6 +11,11 @@ schematic with estimated wire loads (``signoff sim signoff/bhiqa.toml BENCH --co
 ``signoff sim signoff/crossings.toml BENCH`` for the crossings), except for L1 to L4, which come from drawing the
 core and name their runs. A finding whose run fails is marked open.
 
+H1 to H10 came from a later review of the built channel, and the runs that answer them are named in each row. Two
+changes proposed for them were read by one reviewer each before they were built: a vpass pump that idles between
+counts (P1 to P5) and a Gate clear of L1 timed from the count's age (G1 to G3). Both were withdrawn, the pump
+after its drawn cell failed arm_shift, the Gate clear on G1.
+
 .. list-table::
    :header-rows: 1
    :widths: 6 30 8 26 30
@@ -258,3 +263,50 @@ core and name their runs. A finding whose run fails is marked open.
        that netlist made the check fail.
      - ``signoff run signoff/CELL.toml``: pex passes for qdrv, lvlshift, sense and hlshift; lvs open with a
        ``tool:`` row.
+   * - P1
+     - Idle pump: while its ring stood, the precharge supply M30 kept charging vpre, so the first packet after a
+       restart lifted vpass 106 to 192 mV above its level (schematic, reviewer's run).
+     - high
+     - M30 cut from vdd while the ring stands (M63, gated by en_b).
+     - Built and then withdrawn with the pump (see P5). Not in the channel.
+   * - P2
+     - Idle pump: the hysteresis band was 74 to 132 mV, not 50 mV, and lay above the free-running pump's level.
+     - medium
+     - Thresholds moved so that the band's top is the former level; hysteresis halved.
+     - Withdrawn with the pump. The band was 65 to 126 mV on the schematic.
+   * - P3
+     - Idle pump: with the level chain at 0.28 uA, level lagged vpass and the ring overran at power-up, up to 147 mV
+       above the level.
+     - high
+     - Level chain kept at its former current, M2 alone removed.
+     - Withdrawn with the pump.
+   * - P4
+     - Idle pump: a 0.3 um replica M28 had a 19 mV offset sigma against 61 to 84 mV of headroom (hand estimate).
+     - medium
+     - M28 kept at 1u/0.45u.
+     - Withdrawn with the pump.
+   * - P5
+     - Idle pump: "vpass within its band at 40 Mcounts/s" cannot hold, since each pass turn-on dips vpass 85 mV.
+       Built and drawn, the pump then sagged to 1.51 V at the armed instant at ss_cold, because its ring
+       restarted tens of ns after the dip, and arm_shift read 311 ps (schematic: 4 ps).
+     - high
+     - The pump was withdrawn, and the free-running one kept. The 40 Mcounts/s check is the train margin.
+     - ``arm_photon`` with the free-running pump: 12.0, 66.5 and 15.2 ps (tt, ss_cold, ff_hot). A scratch copy of
+       ``sense_train`` at 25 ns period: train margin 0.438, 0.348 and 0.492 V at vq = 1.5 V. Met.
+   * - G1
+     - Gate clear of L1 from the count's age (RC delay from Q1 and a latch remembering Gate): a 1 ns Gate pulse
+       0.5 ns after a photon took 11.87 ns from Gate falling to armed at ss_cold and vq 3.3 V (chain 10.09 ns),
+       because the RC's delay spreads 2.6 times from ff_hot to ss_cold.
+     - high
+     - Change withdrawn. An RC alone, tried first, swallowed 1 ns Gate pulses, so a long hold-off outlasted them.
+     - ``gate_pulse`` on the prototype at ss_cold (reviewer's run). The chain stays.
+   * - G2
+     - Same change: a Gate rise that makes L1 metastable delayed the count's age, with no bound on the clear.
+     - medium
+     - Withdrawn with G1. The chain clears L1 a fixed delay after Gate.
+     - Reviewer's sweep of the Gate rise in 2.5 ps steps at ss_cold.
+   * - G3
+     - Same change: the new latch drew 3.8 to 5.8 uA through its keeper while Gate was high without a count.
+     - low
+     - Withdrawn with G1.
+     - Reviewer's gated operating point at ss_cold and ff_hot.
