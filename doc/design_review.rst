@@ -310,3 +310,72 @@ after its drawn cell failed arm_shift, the Gate clear on G1.
      - low
      - Withdrawn with G1.
      - Reviewer's gated operating point at ss_cold and ff_hot.
+   * - H1
+     - Arming before the anode is reset: the reset ends on its delay and the clamp releases once the reset nMOS
+       is off, whatever the anode. A 1 pF, 1 kohm diode at ss_cold was armed with its anode at 90 mV, and the
+       shortest reset (2.25 ns at ss_cold) outlasts the discharge of 0.65 pF from vq = 3.3 V by only 0.07 ns.
+     - high
+     - Rows release_anode and release_anode_vq on the channel bench (anode when the clamp releases, at most 50
+       mV, at vq 1.5, 2.5 and 3.3 V) and release_anode at ss_hot_low and ss_cold_bcs, vq 3.3 V. The reset is not
+       lengthened: with the 0.5 pF bench diode the clamp releases 0.6 to 1.2 ns after the anode is below 50 mV,
+       and a larger diode takes a higher ControlR, tabled in the datasheet from ``make reset_window`` (0.40 V
+       covers 0.5 pF at every corner, 0.66 V covers 2 pF).
+     - ``signoff sim signoff/bhiqa.toml channel`` at tt, ss_cold and ff_hot, vq 1.5 and 3.3 V: anode at release
+       -2 to -15 mV; ``signoff sim signoff/crossings.toml channel --at vq=3.3``: -4.3 mV (ss_hot_low) and -9.4 mV
+       (ss_cold_bcs). Met.
+   * - H2
+     - A photon during the reset avalanches against the reset nMOS until the reset ends, 15.9 pC at the longest
+       reset.
+     - medium
+     - Stated in the datasheet against ControlR. Ending the reset early is left for later.
+     - ``make reset_charge`` at tt and ss_cold, ControlR 0 to vdd: 1.43 to 15.9 pC (tt), 1.50 to 16.5 pC
+       (ss_cold), against 1.08 and 1.20 pC for a normal avalanche.
+   * - H3
+     - The sense bench took the trip point from a second instance, so under mismatch its margin mixed two
+       instances.
+     - medium
+     - The trip point comes from the instance under test, whose anode the reset nMOS walks from 0.15 to 0.5 V
+       and back through its source with the clamp released. The second instance and its pump are gone, which
+       also cut the run from about 110 to 6 CPU s.
+     - ``sense`` and ``sense_train`` at every corner and crossing. On the same netlist the train margin moved by
+       0.3 mV at tt and ss_cold, vq 1.5 V. Met.
+   * - H5
+     - arm_photon took the armed instant as the clamp release, which comes 1.15 to 1.6 ns after the anode is
+       within 50 mV.
+     - low
+     - The bench prints both instants from the prompt photon.
+     - ``arm_photon``: anode within 50 mV 7.70, 12.92 and 5.27 ns, clamp released 8.85, 14.52 and 6.07 ns after
+       the prompt photon (tt, ss_cold, ff_hot).
+   * - H6
+     - Other diodes: 1 pF, 2 kohm, 1 V excess at vq 1.5 V gives a quench edge of 3.24 ns at tt and 4.83 ns at
+       ss_cold, and a second diode model stopped the power-up transient at ff_hot.
+     - medium
+     - Not done: the long record of quench edge and dead time against diode capacitance and series resistance,
+       and a power-up that does not depend on the diode model.
+     - Open, listed in ``signoff/pending``.
+   * - H7
+     - Gate to armed at vq 3.3 V reached 9.97 ns at ss, 85 C, 1.08 V in the window of a 1 ns Gate pulse 0.5 ns
+       after a photon. At ss_cold the photon is counted and Q1 holds the quench command until the delayed Gate
+       clears L1, 3.5 ns after Gate rose, so the quench turns off 2.6 ns after Gate fell.
+     - high
+     - Short bench ``gate_pulse`` with rows gate_pulse_armed (at most 10 ns, vq 3.3 V, every corner and the slow
+       crossings) and gate_pulse_counts. The Gate clear of L1 from the count's age (G1 to G3) did not shorten it.
+     - ``gate_pulse`` at vq 3.3 V: 5.76, 10.09 and 3.74 ns (tt, ss_cold, ff_hot). Open, listed in
+       ``signoff/pending``.
+   * - H8
+     - The vpass start-up was judged by no row, and the regulation loop's stability was not shown.
+     - medium
+     - Row vpass_startup (vpass first within 5% of its level, vdd first and vq first) on ``sense_startup``, which
+       also steps 3 uA on vpass from 450 to 600 ns.
+     - ``sense_startup``: 94, 155 and 64 ns vdd first, 56, 102 and 49 ns vq first (tt, ss_cold, ff_hot; at most
+       200 ns). Under the load vpass drops 4.4, 5.5 and 3.8% and after it overshoots by 0.3, 0.15 and 0.55%, with
+       no ringing. Met.
+   * - H9
+     - A photon less than 0.43 to 0.75 ns before Gate rises fires the diode but gives no count, because Gate
+       blocks L1's set before the detection arrives, and photons after Gate falls but before the arm are counted
+       1 to 2.4 ns late.
+     - medium
+     - Not done: the decision on blocking by the photon's arrival, the Gate setup time and the on-time window in
+       the datasheet, and the count-loss model's count of such photons. ``gate_pulse`` shows the case: at
+       ss_cold and vq 2.5 V a photon 0.5 ns before a 1 ns Gate pulse was not counted.
+     - Open, listed in ``signoff/pending``.
