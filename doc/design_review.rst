@@ -317,7 +317,7 @@ after its drawn cell failed arm_shift, the Gate clear on G1.
      - high
      - Rows release_anode and release_anode_vq on the channel bench (anode when the clamp releases, at most 50
        mV, at vq 1.5, 2.5 and 3.3 V) and release_anode at ss_hot_low and ss_cold_bcs, vq 3.3 V. The reset is not
-       lengthened: with the 0.5 pF bench diode the clamp releases 0.6 to 1.2 ns after the anode is below 50 mV,
+       lengthened: with the 0.5 pF bench diode the clamp releases 0.8 to 1.6 ns after the anode is below 50 mV,
        and a larger diode takes a higher ControlR, tabled in the datasheet from ``make reset_window`` (0.40 V
        covers 0.5 pF at every corner, 0.66 V covers 2 pF).
      - ``signoff sim signoff/bhiqa.toml channel`` at tt, ss_cold and ff_hot, vq 1.5 and 3.3 V: anode at release
