@@ -13,8 +13,9 @@ core and name their runs. A finding whose run fails is marked open.
 
 H1 to H10 came from a later review of the built channel, and the runs that answer them are named in each row. Two
 changes proposed for them were read by one reviewer each before they were built: a vpass pump that idles between
-counts (P1 to P5) and a Gate clear of L1 timed from the count's age (G1 to G3). Both were withdrawn, the pump
-after its drawn cell failed arm_shift, the Gate clear on G1.
+counts (P1 to P5), a Gate clear of L1 timed from the count's age (G1 to G3) and a power-on reset (Q1 to Q4).
+The first two were withdrawn, the pump after its drawn cell failed arm_shift and the Gate clear on G1. The
+power-on reset was built to the review's findings but is not in the channel yet (H10).
 
 .. list-table::
    :header-rows: 1
@@ -379,3 +380,40 @@ after its drawn cell failed arm_shift, the Gate clear on G1.
        the datasheet, and the count-loss model's count of such photons. ``gate_pulse`` shows the case: at
        ss_cold and vq 2.5 V a photon 0.5 ns before a 1 ns Gate pulse was not counted.
      - Open, listed in ``signoff/pending``.
+   * - H10
+     - Power-up with Gate low. The own latches come out of the vdd ramp undefined and L2 takes its state from
+       vq, so with vq first the channel locks with the quench off and L5 clear (ff_hot), or arms onto an anode
+       left charged by the vq ramp and counts with no photon (tt), already with a 300 ns vdd ramp.
+     - high
+     - A power-on reset holding L1, L3 and L4 reset and L5 set, released on the threshold of a thick-oxide nMOS
+       gated by vdd so that it tracks the pass-gate translator, with every timing node held to vss. Built to Q1 to
+       Q4, it released at 0.91, 0.99 and 0.81 V (DC) and gave no power-up fault at ss_cold, but after a 100 ns
+       ramp it released 129 ns late at ss_cold, after the start-up bench's Gate had fallen, and the start-up row
+       failed. It is not in the channel.
+     - Open, listed in ``signoff/pending``. The power-up testbench with Gate low (300 ns ramp, both orders) gave
+       a fault at tt, ss_cold and ff_hot with vq first.
+   * - Q1
+     - Power-on reset: on 1 and 10 us ramps a single threshold released at 0.60 to 0.94 V, below the 0.76 to
+       0.95 V from which the pass-gate translator follows, and the channel counted with no photon (ss_cold,
+       reviewer's run).
+     - high
+     - Release on a replica of the translator's thick-oxide pull-down against long lv loads, with hysteresis.
+     - Cell alone: 10 us ramp release 0.947, 1.029 and 0.857 V (tt, ss_cold, ff_hot). Not in the channel (H10).
+   * - Q2
+     - Power-on reset: the channel showed armed while it could not detect, so a photon was counted 47 to 53 ns
+       late.
+     - low
+     - As Q1.
+     - As Q1.
+   * - Q3
+     - Power-on reset: a short loss of vdd drove the timing node below ground and did not bring the reset back;
+       at ff_hot 1 us at 0 V flipped the latches.
+     - medium
+     - Timing capacitors to vss, and the delay node emptied into vdd when vdd falls.
+     - Cell alone: reset back at 0.69, 0.77 and 0.59 V on a 10 us fall. Not in the channel (H10).
+   * - Q4
+     - Power-on reset: the thick-oxide detector's drain fell to -0.79 V on a 10 ns vdd fall, beyond the 0.3 V
+       allowed below vss.
+     - low
+     - As Q3, with a small capacitor to vdd cancelling the loads' charge.
+     - Cell alone: lowest detect node -0.105, -0.133 and -0.055 V. Not in the channel (H10).
