@@ -340,6 +340,16 @@ power-on reset was built to the review's findings but is not in the channel yet 
        also cut the run from about 110 to 6 CPU s.
      - ``sense`` and ``sense_train`` at every corner and crossing. On the same netlist the train margin moved by
        0.3 mV at tt and ss_cold, vq 1.5 V. Met.
+   * - H4
+     - The device-stress record looked at gate-source, gate-drain, drain-source and gate-body only. At ff, -20 C,
+       1.32 V the inner stack node of the clamp gate xhold sits at -0.22 V, so its nMOS holds 1.54 V drain to
+       source for 110 ns of 470 ns.
+     - medium
+     - Source-body and drain-body added (reverse against the device's limit, forward against 0.3 V), and the
+       record run at ff_hot and at ff, -20 C, 1.32 V, vq 3.3 V. The kit gates are not changed.
+     - ``tools/device_stress.py`` on the function testbench (``doc/stress.md``): 12 and 15 of 524 MOS over a
+       limit, at most 1.491 and 1.533 V, and the pump's precharge switches forward-biased 0.44 to 0.49 V into
+       their isolated p-well. Open, listed in ``signoff/pending``.
    * - H5
      - arm_photon took the armed instant as the clamp release, which comes 1.15 to 1.6 ns after the anode is
        within 50 mV.

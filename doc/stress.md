@@ -75,3 +75,23 @@ sg13g2_dlygate4sd1_1 -0.072 and 1.404 V. Fourteen of the shortest gave 1.10 to 1
 | xdut.xl4.xm6 | sg13_lv_nmos | 1.400 | ds | 1.45 | 0 |
 | xdut.xidle.xn0 | sg13_lv_nmos | 1.400 | ds | 1.45 | 0 |
 | xdut.xidle.xn1 | sg13_lv_nmos | 1.400 | ds | 1.45 | 0 |
+
+## Junctions, and the cold fast corner
+
+`tools/device_stress.py` also checks the source-body and drain-body junctions: reverse bias against the same limit
+as the other pairs, because the kit's process specification is not readable here, and forward bias against 0.3 V,
+beyond which a junction injects into the substrate or well. It was run on the function testbench at vq = 3.3 V at
+ff_hot and at ff, -20 C, 1.32 V (`signoff sim signoff/long/crossings.toml function --corner ff_cold_high --at
+vq=3.3`), both at commit 497ec4b with the drawn core extracted.
+
+| corner | MOS over a limit | worst thin oxide | worst junction |
+|---|---|---|---|
+| ff_hot | 12 of 524 | 1.491 V, xhold's upper nMOS drain to source | 0.444 V forward |
+| ff, -20 C, 1.32 V | 15 of 524 | 1.533 V, the same device, over 1.45 V for 109 ns of 470 ns | 0.488 V forward |
+
+At -20 C the inner stack node of the clamp gate xhold (sg13g2_nand3_1) is kicked to -0.22 V when its top input
+falls, and leakage is too small there to pull it back before the next switching, so the device above it holds
+1.53 V for a quarter of the run. xr4, xcommand and xreset2, kit NOR and OR gates, show the same in their pMOS
+stacks at 1.52 to 1.53 V. The forward-biased junctions are those of the pump's precharge switches M31 and M32 in
+their isolated p-well, whose top plates dip below vpre for about 3 ns of each clock period. They inject into that
+well, whose deep n-well is tied to vdd, not into the substrate. These remain open in `signoff/pending`.
