@@ -102,3 +102,11 @@ The five longer kit delay cells (sg13g2_dlygate4sd3_1) first used for the Gate d
 nodes about 0.2 V past the rails at ff_hot, which put 30 of their devices over 1.45 V. Eighteen of the shortest
 delay cells give the same delay with their inner nodes within 0.08 V of the rails (`doc/stress.md`).
 
+The eighteen delay cells are a third of the channel's transistors, and every whole-channel simulation evaluates
+them at every step (the channel testbench at tt took 85 CPU s without them against 122 s). Two smaller Gate delays
+were tried and dropped. An RC between two kit inverters (rhigh 0.5 um by 21 um, 25 fF of cap_cmim) matched the
+chain's 1.4 ns at ff_hot but swallowed a 1 ns Gate pulse, so a count, and with a long hold-off the quench, outlasted
+it: gate to armed in the gate bench went from 5.77 to 7.28 ns at tt. Clearing L1 once Gate had been seen and the
+count was an RC delay old kept the pulse but, with the RC's spread of 2.6 from ff_hot to ss_cold, took gate to
+armed in a 1 ns window 0.5 ns after a photon to 11.87 ns at ss_cold and vq 3.3 V (`doc/design_review.rst`, G1 to
+G3).
