@@ -249,8 +249,11 @@ The hold-off cell, the reset cell, the latches and the glue gates are not drawn 
 
 Supplies may come up in either order with Gate high. The channel then sits in the gated phase (quench pMOS on,
 reset nMOS and pass switch off, no count) and arms normally when Gate falls. Gate should be held high until both
-supplies have settled and the vpass pump has reached its level, 94 ns after vdd at tt with vdd first
-(`signoff sim signoff/bhiqa.toml sense_startup --corner tt`) and about 110 ns at ss_cold.
+supplies have settled and the vpass pump has reached its level: within 5% of it 94, 155 and 64 ns after the
+start of the vdd ramp at tt, ss_cold and ff_hot with vdd first, and 56, 102 and 49 ns after vdd with vq first
+(`signoff sim signoff/bhiqa.toml sense_startup --corner tt,ss_cold,ff_hot`, row vpass_startup, at most 200 ns).
+With Gate held low during power-up the channel can come up locked or give a count with no photon (open in
+`signoff/pending`), so Gate must be high until then.
 
 ControlS at 0.6 V is the value of every figure here. Any value from 0 V to vdd keeps the sense node below vdd with
 the anode at 3.3 V, and at vdd the sense path draws less than the diode's latch current, so an avalanche also
