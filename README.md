@@ -110,7 +110,10 @@ the PSP model was not checked separately. The largest voltages across each devic
     make check    # what CI runs: netlists, layout, pytest, signoff run on every configuration, the pending list
     make -k long  # the long records, sweeps too long for CI, into doc/ (about 50 minutes on 3 cores)
 
-`make corners` and `make holdoff` run the channel and the hold-off bench at the three corners. `make count_loss`
+`make corners` and `make holdoff` run the channel and the hold-off bench at the three corners. `make power_split`
+tables the logic power by block, and `make reset_window` and `make reset_charge` give the reset against ControlR
+for the datasheet. `python3 tools/ci_profile.py build/signoff` tables the simulation time of the last sign-off run
+by configuration and bench, and `doc/ci.md` holds its record. `make count_loss`
 runs the count-loss record outside CI (seeded Poisson trains and a photon in the longest reset, configured in
 `signoff/long/count_loss.toml`) and writes `doc/count_loss.md` with its plot.
 `python3 tools/device_stress.py RUN_FOLDER` reruns a sign-off run folder with every node saved and lists the largest
