@@ -32,9 +32,9 @@ while index le photons
   meas tran onset when v(photon)=0.5 rise=$&index
   meas tran hold_at find v(xdut.hold) at=$&onset
   if hold_at lt logic_mid
-    let count_at = 1
-    meas tran count_at when v(count)=$&logic_mid rise=1 td=$&onset
-    let delay = count_at - onset
+    * the delay in one measure, so that it keeps its digits, where two times near 1 us would round to 1 ps
+    let delay = 1
+    meas tran delay trig v(photon) val=0.5 rise=$&index targ v(count) val=$&logic_mid td=$&onset rise=1
     if delay gt 3n
       let late = late + 1
     else

@@ -12,18 +12,19 @@ vrange range_n 0 {vdd}
 vphoton photon 0 pulse(0 1 1u 20p 20p 180p 25n 9)
 
 .control
-save v(count) v(vdd)
+save v(count) v(vdd) v(photon)
 tran 100p 1.23u
 meas tran vdd_level find v(vdd) at=1n
 let logic_mid = vdd_level / 2
-meas tran rested_at when v(count)=$&logic_mid rise=1 td=0.99u
-let rested_delay = rested_at - 1u
+* each delay in one measure, so that it keeps its digits, where two times near 1 us would round to 1 ps
+meas tran rested_delay trig v(photon) val=0.5 rise=1 targ v(count) val=$&logic_mid td=0.99u rise=1
 let total = 0
 let photon = 3
 while photon lt 9
   let onset = 1u + photon * 25n
-  meas tran count_at when v(count)=$&logic_mid rise=1 td=$&onset
-  let total = total + count_at - onset
+  let edge = photon + 1
+  meas tran delay trig v(photon) val=0.5 rise=$&edge targ v(count) val=$&logic_mid td=$&onset rise=1
+  let total = total + delay
   let photon = photon + 1
 end
 let busy_delay = total / 6
