@@ -39,14 +39,14 @@ def runs(root):
 
 def table(found):
     lines = ["| configuration | bench | runs | seconds | longest run |", "|---|---|---|---|---|"]
-    totals = defaultdict(float)
+    totals = defaultdict(list)
     for (configuration, bench), seconds in sorted(found.items(), key=lambda item: (item[0][0], -sum(item[1]))):
-        totals[configuration] += sum(seconds)
+        totals[configuration] += seconds
         lines.append(f"| {configuration} | {bench} | {len(seconds)} | {sum(seconds):.0f} | {max(seconds):.0f} |")
     for configuration, seconds in sorted(totals.items()):
-        lines.append(f"| {configuration} | all | {sum(len(s) for (c, _), s in found.items() if c == configuration)} "
-                     f"| {seconds:.0f} | |")
-    lines.append(f"| all | all | {sum(len(s) for s in found.values())} | {sum(totals.values()):.0f} | |")
+        lines.append(f"| {configuration} | all | {len(seconds)} | {sum(seconds):.0f} | |")
+    every = [second for seconds in totals.values() for second in seconds]
+    lines.append(f"| all | all | {len(every)} | {sum(every):.0f} | |")
     return lines
 
 
