@@ -15,7 +15,7 @@ import numpy as np
 LIMITS = {"sg13_lv_nmos": 1.45, "sg13_lv_pmos": 1.45, "sg13_hv_nmos": 3.6, "sg13_hv_pmos": 3.6}
 OXIDE_PAIRS = [("gate", "source"), ("gate", "drain"), ("drain", "source"), ("gate", "body")]
 JUNCTION_PAIRS = [("source", "body"), ("drain", "body")]
-# a source or drain junction forward-biased by more than this against the body injects into the substrate
+# a source or drain junction forward-biased by more than this injects into its body
 FORWARD_LIMIT = 0.3
 GROUND = {"0", "gnd"}
 
