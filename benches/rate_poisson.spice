@@ -13,7 +13,8 @@ vrange range_n 0 {vdd}
 * photons that find the channel armed are compared, and each must be counted within 3 ns.
 .control
 save v(count) v(vdd) v(photon) v(xdut.hold)
-tran 100p 3.37u
+* up to 1 ns between the photons: each delay stays within 0.01 ps of a 100 ps step
+tran 100p 3.37u 0 1n
 meas tran vdd_level find v(vdd) at=1n
 let logic_mid = vdd_level / 2
 let arriving = v(photon) gt 0.5

@@ -19,13 +19,13 @@ let logic_mid = vdd_level / 2
 * each delay in one measure, so that it keeps its digits, where two times near 1 us would round to 1 ps
 meas tran rested_delay trig v(photon) val=0.5 rise=1 targ v(count) val=$&logic_mid td=0.99u rise=1
 let total = 0
-let photon = 3
-while photon lt 9
-  let onset = 1u + photon * 25n
-  let edge = photon + 1
+let pulse = 3
+while pulse lt 9
+  let onset = 1u + pulse * 25n
+  let edge = pulse + 1
   meas tran delay trig v(photon) val=0.5 rise=$&edge targ v(count) val=$&logic_mid td=$&onset rise=1
   let total = total + delay
-  let photon = photon + 1
+  let pulse = pulse + 1
 end
 let busy_delay = total / 6
 let count_delay_shift_ps = abs(busy_delay - rested_delay) * 1e12
