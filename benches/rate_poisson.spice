@@ -13,7 +13,7 @@ vrange range_n 0 {vdd}
 * photons that find the channel armed are compared, and each must be counted within 3 ns.
 .control
 save v(count) v(vdd) v(photon) v(xdut.hold)
-* up to 1 ns between the photons: each delay stays within 0.01 ps of a 100 ps step
+* up to 1 ns between photons: the mean rested and busy delays agree with a 100 ps step to 0.01 ps
 tran 100p 3.37u 0 1n
 meas tran vdd_level find v(vdd) at=1n
 let logic_mid = vdd_level / 2
