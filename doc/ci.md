@@ -114,12 +114,19 @@ Every other figure those testbenches print moved by less than 1% or 2 mV, except
 leakage of 0.02 to 0.57 nA that moved by up to 11 pA; the fixed 5 ps step with the new charge tolerance gives the
 same values, so the tolerance, not the step, moved it.
 
+The rate testbenches took each delay as the difference of two measured times near 1 us, which ngspice keeps to
+seven digits, so every delay was rounded to 1 ps and their figures, differences of 1 to 4 ps between two delays of
+about 930 ps, moved by 3 to 7% with the step. They now take each delay in one trig-targ measure. At tt that moved
+rate_shift's figure from 1.17 to 1.34 ps and rate_poisson's from 3.12 to 3.81 ps, both stretch rows with a 50 ps
+limit. With the delays measured so, rate_poisson gives the same figures to 0.01 ps with steps up to 1 ns, which cut
+its run from about 620 to 465 s here (after commit 497ec4b, so not in the table above), while rate_shift's moved
+from 1.34 to 1.02 ps and keeps its 100 ps step.
+
 Kept as they were: function and arm_photon (a 1 ns largest step miscounted the photon in the reset at ss_cold and
-moved arm_shift by 12%), the model bench (a 1 ns step moved dead_time_error_pct by 1.8%), rate_shift and
-rate_poisson (their figures, differences of 2 to 4 ps between two delays of about 940 ps, moved by 3 to 7%), and
-the truncation tolerance in channel, gate, arm_photon and gate_pulse (it moved gate's narrowest count by 3% and
-channel's vq_charge_ratio by 1.5% at ss_cold). rate_poisson still takes about 600 s here, about 30 minutes on a
-machine three times slower, which is signoff's limit for one run.
+moved arm_shift by 12%), the model bench (a 1 ns step moved dead_time_error_pct by 1.8%), rate_shift, and the
+truncation tolerance in channel, gate, arm_photon and gate_pulse (it moved gate's narrowest count by 3% and
+channel's vq_charge_ratio by 1.5% at ss_cold). rate_poisson still takes about 465 s here, about 23 minutes on a
+machine three times slower, near signoff's limit of 30 minutes for one run.
 
 Tried and withdrawn: a vpass pump whose ring stops between counts (a third off every whole-channel run, but it
 failed arm_shift once drawn, `doc/notes/sense.md`), and two smaller Gate delays for L1 (about a third off every
