@@ -11,7 +11,7 @@ CORES ?= $(shell nproc)
 
 .PHONY: all netlists typ check signoff corners holdoff layout drc lvs pex model count_loss datasheet long clean \
   long_holdoff long_spread long_quench long_crossings long_crossings_blocks long_crossings_channel \
-  power_split reset_window reset_charge
+  power_split reset_window reset_charge gate_timing
 
 all: netlists
 
@@ -113,6 +113,10 @@ reset_charge: netlists layout
 	signoff sim signoff/long/count_loss.toml reset_photon --corner tt,ss_cold \
 	  --at ctrlr_fraction=0,0.25,0.5,0.75,1 -j $(COUNT_LOSS_JOBS) --out build/long/reset_photon
 
+# photons just before Gate rises and just after it falls: the Gate setup time and the late counts (datasheet)
+gate_timing: netlists layout
+	signoff sim signoff/long/gate_timing.toml gate_timing --corner tt,ss_cold,ff_hot -j 3 --out build/long/gate_timing
+
 # tables of doc/datasheet.md from the last run of the channel's configuration (make signoff)
 datasheet:
 	python3 tools/datasheet.py doc/datasheet.md build/signoff/bhiqa signoff/bhiqa.limits.toml $(CONFIG)
@@ -134,7 +138,8 @@ QUENCH_SIM := $(SIM) channel --corner $(subst $(space),$(comma),$(LONG_CORNERS))
 CROSSINGS_RUN := signoff run signoff/crossings.toml -j $(LONG_JOBS) --out $(LONG)/crossings
 CROSSINGS_SIM := signoff sim signoff/long/crossings.toml channel function -j $(LONG_JOBS) --out $(LONG)/crossings_channel
 
-long: count_loss long_holdoff long_spread long_quench long_crossings power_split reset_window reset_charge
+long: count_loss long_holdoff long_spread long_quench long_crossings power_split reset_window reset_charge \
+  gate_timing
 
 long_holdoff: netlists
 	-$(HOLDOFF_SWEEP)
