@@ -282,5 +282,23 @@ ground when the clamp releases (row release_anode), because the clamp waits for 
 off, but the margin at ff_hot is 0.19 ns, so ControlR of 0.4 V covers a 0.5 pF diode at every corner, and 0.66 V a
 2 pF diode. A larger diode also slows the quench edge and lengthens the dead time.
 
+Gate blocks a new count at once, before the detection of a photon that came just ahead of it has reached L1,
+and a photon right after Gate falls meets a diode that the quench still holds below breakdown. In `make
+gate_timing` (drawn core extracted, vq = 2.5 V, ControlQ and ControlR at 0 V, at commit b811382) photons came
+0.2 to 1.0 ns before Gate rose and 0.5 to 6 ns after it fell, in 10 ns windows:
+
+| | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| shortest lead before Gate rises that is still counted, 0.2 ns steps (ns) | 0.6 | 0.6 | 0.4 |
+| photon 0.5, 1 and 2 ns after Gate falls | lost | lost | lost, lost, 0.89 ns late |
+| photon 3 ns after | 1.11 ns late | lost | on time |
+| photon 4 ns after | 0.15 ns late | lost | on time |
+| photon 6 ns after | on time | 1.11 ns late | on time |
+
+A photon lost just before Gate rises has fired the diode, which is then quenched and reset without a count. One
+lost just after Gate falls found the diode still below breakdown. A system that counts only inside a fixed window
+after Gate falls should therefore open it 6 ns after Gate falls at ss_cold and 4 ns at tt. The count-loss law in
+the section above does not include these photons.
+
 Gate falling arms the channel within 10 ns at every corner, whatever the hold-off setting, because Gate also clears
 L1 and so always ends in exactly one reset. A Gate pulse as short as 1 ns is safe.
