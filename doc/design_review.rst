@@ -386,10 +386,12 @@ power-on reset was built to the review's findings but is not in the channel yet 
        blocks L1's set before the detection arrives, and photons after Gate falls but before the arm are counted
        1 to 2.4 ns late.
      - medium
-     - Not done: the decision on blocking by the photon's arrival, the Gate setup time and the on-time window in
-       the datasheet, and the count-loss model's count of such photons. ``gate_pulse`` shows the case: at
-       ss_cold and vq 2.5 V a photon 0.5 ns before a 1 ns Gate pulse was not counted.
-     - Open, listed in ``signoff/pending``.
+     - The Gate setup time and the photons after Gate falls are in the datasheet. Not done: the decision on
+       blocking by the photon's arrival and the count-loss model's count of such photons.
+     - ``make gate_timing``: shortest lead still counted 0.6, 0.6 and 0.4 ns (tt, ss_cold, ff_hot, 0.2 ns steps).
+       Photons 0.5 to 2 ns after Gate falls are lost at tt (the quench still holds the diode below breakdown),
+       one 3 ns after is counted 1.11 ns late, and from 4 to 6 ns they are on time; at ss_cold only the one 6 ns
+       after is counted, 1.11 ns late. Open, listed in ``signoff/pending``.
    * - H10
      - Power-up with Gate low. The own latches come out of the vdd ramp undefined and L2 takes its state from
        vq, so with vq first the channel locks with the quench off and L5 clear (ff_hot), or arms onto an anode
