@@ -35,8 +35,9 @@ holdoff: netlists
 	$(SIM) holdoff --corner tt,ss_cold,ff_hot -j 3
 
 # every configuration but the locked limits, each judged by its own last line; the channel's configuration takes
-# five eighths of the cores while the others run one after another beside it
-MAIN_JOBS := $(shell echo $$(( $(CORES) > 4 ? $(CORES) * 5 / 8 : 1 )))
+# five eighths of the cores while the others run one after another beside it. On four cores or fewer it takes
+# them all and the others one more job beside it, so that no core waits while the channel's runs remain.
+MAIN_JOBS := $(shell echo $$(( $(CORES) > 4 ? $(CORES) * 5 / 8 : $(CORES) )))
 SIDE_JOBS := $(shell echo $$(( $(CORES) > 4 ? $(CORES) - $(CORES) * 5 / 8 : 1 )))
 OTHER_CONFIGS := $(filter-out %.limits.toml signoff/bhiqa.toml,$(wildcard signoff/*.toml))
 
