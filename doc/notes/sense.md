@@ -134,9 +134,20 @@ Train testbench (`benches/sense_train.spice`), schematic. The cell under test is
 Start-up is the time from the start of the vdd ramp until vpass stays within 5% of its final level: for the cell
 under test with both supplies together, and for two copies (pass on, anode at ground) whose second supply ramps
 100 ns after the first. The overshoot is the worst of the three. The two copies now run in their own deck,
-`benches/sense_startup.spice` (600 ns), because four free-running pumps in one deck set the time step for all of
-them. No row uses it, so `signoff run` leaves it out and it runs by `signoff sim signoff/bhiqa.toml sense_startup`. At tt that deck gives 94.0 ns (vdd first) and 56.2 ns (vq first), as the shared deck did, and the train deck
-alone gives a train margin within 0.5 mV of its former figure in a quarter of the time.
+`benches/sense_startup.spice`, because four free-running pumps in one deck set the time step for all of them. It
+takes the start-up as the time until vpass first reaches 95% of its level, the mean from 350 to 450 ns, for the row
+vpass_startup (at most 200 ns), and then loads the first copy's vpass with 3 uA from 450 to 600 ns, a little more
+than the pass gate takes at 40 Mcounts/s, to show the regulation settling. Drawn cell extracted (`signoff sim
+signoff/bhiqa.toml sense_startup --corner tt,ss_cold,ff_hot`):
+
+| corner | vdd first (ns) | vq first (ns) | lowest vpass under the load | highest after it |
+|---|---|---|---|---|
+| tt | 94.1 | 56.2 | -4.4% | +0.33% |
+| ss_cold | 154.8 | 102.1 | -5.5% | +0.15% |
+| ff_hot | 64.5 | 49.1 | -3.8% | +0.55% |
+
+vpass returns to its level after the load without ringing. The table below is the train testbench's, with its
+former trip point and start-up figures.
 
 | corner | vq (V) | train_margin_v (V) | idle vpass (V) | lowest vpass (V) | idle ripple (mV) | idle power (uW) | start-up, together (ns) | vdd first (ns) | vq first (ns) | overshoot (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|
