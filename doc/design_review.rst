@@ -370,9 +370,9 @@ power-on reset was built to the review's findings but is not in the channel yet 
        clears L1, 3.5 ns after Gate rose, so the quench turns off 2.6 ns after Gate fell.
      - high
      - Short bench ``gate_pulse`` with rows gate_pulse_armed (at most 10 ns, vq 3.3 V, every corner and the slow
-       crossings) and gate_pulse_counts. The Gate clear of L1 from the count's age (G1 to G3) did not shorten it.
-     - ``gate_pulse`` at vq 3.3 V: 5.76, 10.09 and 3.74 ns (tt, ss_cold, ff_hot). Open, listed in
-       ``signoff/pending``.
+       crossings) and gate_pulse_counts. The Gate clear of L1 from the count's age (G1 to G3) did not shorten
+       it, and L6 (H11) did.
+     - ``gate_pulse`` at vq 3.3 V: 4.49, 7.57 and 3.11 ns (tt, ss_cold, ff_hot). Met.
    * - H8
      - The vpass start-up was judged by no row, and the regulation loop's stability was not shown.
      - medium
@@ -404,6 +404,11 @@ power-on reset was built to the review's findings but is not in the channel yet 
        failed. It is not in the channel.
      - Open, listed in ``signoff/pending``. The power-up testbench with Gate low (300 ns ramp, both orders) gave
        a fault at tt, ss_cold and ff_hot with vq first.
+   * - H11
+     - Armed 10.11 ns after a 1 ns Gate pulse 1 ns after a counted photon (ss_cold).
+     - high
+     - L6 (Gate seen since armed) drops Q1 from qcmd. Review: no new fault, an older 0.25 ns runt lock.
+     - ``gate``: 7.46 ns. Met.
    * - Q1
      - Power-on reset: on 1 and 10 us ramps a single threshold released at 0.60 to 0.94 V, below the 0.76 to
        0.95 V from which the pass-gate translator follows, and the channel counted with no photon (ss_cold,

@@ -22,7 +22,7 @@ CHANNEL = "spice/bhiqa.spice"
 BENCH_NODES = {"0", "vdd", "vq", "vqd", "vql", "ctrls", "ctrlq", "ctrlr"}
 GATE_LATE = [f"xgatelate{index}" for index in range(1, 19)]
 FRONT_END = ["xsense", "xs1", *GATE_LATE, "xr1", "xl1", "xcount",
-             "xholdoff", "xactive", "xpass", "xidle", "xhold", "xrdrv", "xqdrv"]
+             "xholdoff", "xl6", "xactive", "xpass", "xidle", "xhold", "xrdrv", "xqdrv"]
 QUENCH_OFF_REPLACED = ["xgatebuf", "xrangebuf", "xs1", "xholdoff"]
 
 

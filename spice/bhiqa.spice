@@ -46,11 +46,15 @@ xcount count q1 vdd vss sg13g2_buf_2 $ x2: 50 fF off-cell load
 * hold-off
 xholdoff q1 eq ctrlq ranged vdd vss holdoff
 
-* quench command: qcmd = gate + Q1 !Eq. A detection also sets L2 directly, one gate after det.
+* L6: gate seen since the channel was last armed. Once set, Q1 no longer holds the quench, so Gate falling
+* ends it at once instead of when the delayed gate clears L1.
+xl6 gated armed gate_seen gate_seenb vdd vss srlatch
+
+* quench command: qcmd = gate + Q1 !Eq !L6. A detection also sets L2 directly, one gate after det.
 * L2 is set only while the reset nMOS is reported off and the quench reported off, and reset only while
 * the quench is not commanded and reported on, so each translator pull-down acts until the high side is
 * seen to follow, and retries for as long as command and state differ.
-xactive active q1b eq vdd vss sg13g2_nor2_1
+xactive active gate_seen q1b eq vdd vss sg13g2_nor3_1 $ gate_seen at the supply end: at the output end its edges overstress the stack
 xcommand command_n gated active vdd vss sg13g2_nor2_1
 xblock2 block2 reset_off qoff vdd vss sg13g2_nand2_1
 xset2 set2 command_n det block2 vdd vss sg13g2_a21oi_2 $ x2: drives the translator's set input
@@ -95,4 +99,5 @@ xcset2 set2 vss cparasitic C=3f
 xcreset2 reset2 vss cparasitic C=3f
 xcpass pass vss cparasitic C=3f
 xchold hold vss cparasitic C=3f
+xcgate_seen gate_seen vss cparasitic C=3f
 .ends bhiqa

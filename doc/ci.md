@@ -70,7 +70,7 @@ with every core busy, which is close to CPU time.
 | all | | 255 | 21,209 | 265 | 9,722 |
 
 The block testbenches fell by five to twenty times and the whole-channel ones by at most a third. Every
-whole-channel run evaluates 439 transistors at each of 50,000 to 100,000 Newton iterations, of which the Gate delay
+whole-channel run evaluates 455 transistors at each of 50,000 to 100,000 Newton iterations, of which the Gate delay
 of L1 holds 144 (`doc/notes/channel.md`), and starts from a 400 ns power-up transient with the vpass pump's ring
 running, 15 to 30 s of each run.
 
@@ -86,6 +86,7 @@ running, 15 to 30 s of each run.
 | function, power, startup | truncation tolerance 20 instead of 7 | below |
 | signoff/sense.toml | its one row at vq 2.5 V; the full row stays in signoff/bhiqa.toml | |
 | faults | pass_gate_from_vdd on the sense testbench as it is now (5 to 10 s a run), count_gated_l1_held on the short gate_pulse testbench instead of the gate testbench | |
+| gate | a twelfth window, a 1 ns Gate pulse 1 ns after a counted photon, and 500 ns instead of 460 ns, with L6 in the channel (`doc/notes/channel.md`) | 141 / 149 CPU s at tt |
 
 Old against new figures, tt and ss_cold, vq 2.5 V unless given (CPU s of one run, one thread, on a shared machine):
 

@@ -300,5 +300,7 @@ lost just after Gate falls found the diode still below breakdown. A system that 
 after Gate falls should therefore open it 6 ns after Gate falls at ss_cold and 4 ns at tt. The count-loss law in
 the section above does not include these photons.
 
-Gate falling arms the channel within 10 ns at every corner, whatever the hold-off setting, because Gate also clears
-L1 and so always ends in exactly one reset. A Gate pulse as short as 1 ns is safe.
+Gate falling arms the channel within 10 ns at every corner, whatever the hold-off setting and whether or not a
+photon was counted just before Gate rose, because Gate falling ends any hold-off in progress and every quench
+phase ends in exactly one reset. A Gate pulse as short as 1 ns is safe. Shorter pulses are not covered, and a runt of
+0.25 ns while the channel is armed can leave it unarmed at ss_cold (open in `signoff/pending`).

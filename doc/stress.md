@@ -11,13 +11,13 @@ and the rest of the channel from its schematic. It was made by
 which reruns the deck's transient with every node saved. The last column adds up the time that any pair of the
 device spends over the limit in the 470 ns run, which holds about 15 switching events of each latch.
 
-The largest thick-oxide voltage is 3.416 V (the reset nMOS, gate to source), below 3.6 V, and hlshift's nodes stay
-within 0.1 V of their rails. 11 of the 524 MOS exceed 1.45 V, all thin oxide, by at most 45 mV: the pMOS gates on
-L4's armedb, which still dips below ground when the latch is reset, the keepers and reset pull-ups of L1 and L3,
-a few kit gates (xhold, xcommand, xr4, xreset2) and the range switch of the hold-off cell. They are listed as open
-in `signoff/pending`.
+The largest thick-oxide voltage is 3.415 V (the reset nMOS, gate to source), below 3.6 V, and hlshift's nodes stay
+within 0.1 V of their rails. 9 of the 540 MOS exceed 1.45 V, all thin oxide, by at most 39 mV: the range switch of
+the hold-off cell, a few kit gates (xhold, xr4, xcommand), the pMOS gates on L4's armedb, which still dips below
+ground when the latch is reset, and the keeper and reset pull-up of L1. Two more, the pump's precharge switches,
+have forward-biased junctions (below). They are listed as open in `signoff/pending`.
 
-Three changes were made against this record, each run as above:
+Four changes were made against this record, each run as above:
 
 | change | MOS over 1.45 V | largest (V) |
 |---|---|---|
@@ -25,6 +25,7 @@ Three changes were made against this record, each run as above:
 | own latch with the pMOS gated by q at the output (`doc/notes/channel.md`) | 43 of 412 | 1.510 |
 | and keepers on the inner nodes of the latch's stacks | 41 of 420 | 1.510 |
 | and eighteen sg13g2_dlygate4sd1_1 in place of the five longer delay cells | 11 of 524 | 1.495 |
+| and L6, which takes Q1 out of the quench command once Gate has been seen (`doc/notes/channel.md`) | 9 of 540 | 1.489 |
 
 The longer kit delay cells have long-channel inner stages whose slow nodes are kicked about 0.2 V past the rails
 through the gate-drain capacitance of the next stage. In a chain of each kind driven by a kit inverter at ff_hot,
@@ -33,48 +34,48 @@ sg13g2_dlygate4sd1_1 -0.072 and 1.404 V. Fourteen of the shortest gave 1.10 to 1
 2.86 ns at ss_cold in that chain, so the channel uses eighteen, and the narrowest count pulse in the gate bench is
 1.45 ns at ff_hot (`signoff sim signoff/bhiqa.toml gate --corner ff_hot,ss_cold`).
 
-| device | model | largest (V) | pair | limit (V) | over the limit (ps) |
+| device | model | worst (V) | pair | limit (V) | over a limit (ps) |
 |---|---|---|---|---|---|
-| xdut.xhold.xn0 | sg13_lv_nmos | 1.495 | ds | 1.45 | 8613 |
-| xdut.xholdoff.xm7 | sg13_lv_nmos | 1.489 | gd | 1.45 | 346 |
-| xdut.xl4.xm10 | sg13_lv_pmos | 1.487 | gb | 1.45 | 107 |
-| xdut.xpass.xp2 | sg13_lv_pmos | 1.487 | gb | 1.45 | 107 |
-| xdut.xcommand.xp1 | sg13_lv_pmos | 1.479 | ds | 1.45 | 297 |
-| xdut.xr4.xp1 | sg13_lv_pmos | 1.477 | ds | 1.45 | 1142 |
-| xdut.xreset2.xp2 | sg13_lv_pmos | 1.457 | ds | 1.45 | 1012 |
-| xdut.xl1.xm14 | sg13_lv_pmos | 1.454 | gd | 1.45 | 276 |
-| xdut.xl1.xm10 | sg13_lv_pmos | 1.453 | ds | 1.45 | 215 |
-| xdut.xl3.xm14 | sg13_lv_pmos | 1.452 | gd | 1.45 | 182 |
-| xdut.xl3.xm10 | sg13_lv_pmos | 1.450 | ds | 1.45 | 14 |
-| xdut.xset2.xp2 | sg13_lv_pmos | 1.448 | ds | 1.45 | 0 |
-| xdut.xl4.xm3 | sg13_lv_pmos | 1.433 | ds | 1.45 | 0 |
-| xdut.xreset2.xp1 | sg13_lv_pmos | 1.430 | gs | 1.45 | 0 |
-| xdut.xsense.x39 | sg13_lv_pmos | 1.427 | ds | 1.45 | 0 |
-| xdut.xcommand.xn0 | sg13_lv_nmos | 1.416 | ds | 1.45 | 0 |
-| xdut.xcommand.xn1 | sg13_lv_nmos | 1.416 | ds | 1.45 | 0 |
-| xdut.xset2.xn1 | sg13_lv_nmos | 1.416 | gb | 1.45 | 0 |
-| xdut.xl1.xm13 | sg13_lv_nmos | 1.414 | gd | 1.45 | 0 |
+| xdut.xsense.x60 | sg13_hv_nmos | 0.443 | sb forward | 0.30 | 3101 |
+| xdut.xsense.x70 | sg13_hv_nmos | 0.443 | db forward | 0.30 | 3101 |
+| xdut.xholdoff.xm7 | sg13_lv_nmos | 1.489 | gd | 1.45 | 342 |
+| xdut.xhold.xn0 | sg13_lv_nmos | 1.479 | ds | 1.45 | 6513 |
+| xdut.xr4.xp1 | sg13_lv_pmos | 1.474 | ds | 1.45 | 1080 |
+| xdut.xcommand.xp1 | sg13_lv_pmos | 1.471 | ds | 1.45 | 95 |
+| xdut.xl4.xm3 | sg13_lv_pmos | 1.454 | db | 1.45 | 103 |
+| xdut.xl4.xm10 | sg13_lv_pmos | 1.454 | gb | 1.45 | 103 |
+| xdut.xpass.xp2 | sg13_lv_pmos | 1.454 | gb | 1.45 | 103 |
+| xdut.xl1.xm14 | sg13_lv_pmos | 1.451 | gd | 1.45 | 175 |
+| xdut.xl1.xm10 | sg13_lv_pmos | 1.450 | ds | 1.45 | 29 |
+| xdut.xl3.xm14 | sg13_lv_pmos | 1.450 | gd | 1.45 | 0 |
+| xdut.xl3.xm10 | sg13_lv_pmos | 1.448 | ds | 1.45 | 0 |
+| xdut.xset2.xp2 | sg13_lv_pmos | 1.445 | ds | 1.45 | 0 |
+| xdut.xreset2.xp2 | sg13_lv_pmos | 1.443 | ds | 1.45 | 0 |
+| xdut.xreset2.xp1 | sg13_lv_pmos | 1.425 | gs | 1.45 | 0 |
+| xdut.xsense.x39 | sg13_lv_pmos | 1.422 | ds | 1.45 | 0 |
 | xdut.xl3.xm13 | sg13_lv_nmos | 1.414 | gd | 1.45 | 0 |
-| xdut.xl4.xm13 | sg13_lv_nmos | 1.414 | gd | 1.45 | 0 |
-| xdut.xl3.xm6 | sg13_lv_nmos | 1.410 | ds | 1.45 | 0 |
-| xdut.xl1.xm6 | sg13_lv_nmos | 1.409 | ds | 1.45 | 0 |
-| xdut.xholdoff.xm3 | sg13_lv_pmos | 1.408 | gs | 1.45 | 0 |
-| xdut.xactive.xp0 | sg13_lv_pmos | 1.407 | gs | 1.45 | 0 |
-| xdut.xlvlshift.x4 | sg13_lv_nmos | 1.405 | gd | 1.45 | 0 |
-| xdut.xlvlshift.x8 | sg13_lv_nmos | 1.405 | ds | 1.45 | 0 |
-| xdut.xr1.xn1 | sg13_lv_nmos | 1.404 | ds | 1.45 | 0 |
-| xdut.xr1.xn0 | sg13_lv_nmos | 1.404 | ds | 1.45 | 0 |
-| xdut.xr1.xn2 | sg13_lv_nmos | 1.404 | gs | 1.45 | 0 |
-| xdut.xrdrv.x7 | sg13_lv_nmos | 1.404 | ds | 1.45 | 0 |
-| xdut.xrdrv.x8 | sg13_lv_nmos | 1.404 | gd | 1.45 | 0 |
-| xdut.xsense.x43 | sg13_lv_pmos | 1.404 | ds | 1.45 | 0 |
-| xdut.xsense.x45 | sg13_lv_pmos | 1.404 | gd | 1.45 | 0 |
-| xdut.xset3.xp1 | sg13_lv_pmos | 1.404 | ds | 1.45 | 0 |
+| xdut.xl1.xm13 | sg13_lv_nmos | 1.413 | gd | 1.45 | 0 |
+| xdut.xl4.xm13 | sg13_lv_nmos | 1.413 | gd | 1.45 | 0 |
+| xdut.xl6.xm3 | sg13_lv_pmos | 1.412 | db | 1.45 | 0 |
+| xdut.xl6.xm10 | sg13_lv_pmos | 1.412 | gb | 1.45 | 0 |
+| xdut.xcommand.xn0 | sg13_lv_nmos | 1.412 | ds | 1.45 | 0 |
+| xdut.xcommand.xn1 | sg13_lv_nmos | 1.412 | ds | 1.45 | 0 |
+| xdut.xset2.xn1 | sg13_lv_nmos | 1.412 | gb | 1.45 | 0 |
+| xdut.xl3.xm6 | sg13_lv_nmos | 1.409 | ds | 1.45 | 0 |
+| xdut.xl1.xm6 | sg13_lv_nmos | 1.407 | ds | 1.45 | 0 |
+| xdut.xl6.xm14 | sg13_lv_pmos | 1.407 | gd | 1.45 | 0 |
+| xdut.xholdoff.xm3 | sg13_lv_pmos | 1.406 | gs | 1.45 | 0 |
+| xdut.xl1.xm3 | sg13_lv_pmos | 1.406 | db | 1.45 | 0 |
+| xdut.xactive.xp1 | sg13_lv_pmos | 1.406 | gb | 1.45 | 0 |
+| xdut.xsense.x43 | sg13_lv_pmos | 1.405 | ds | 1.45 | 0 |
+| xdut.xsense.x45 | sg13_lv_pmos | 1.405 | gd | 1.45 | 0 |
+| xdut.xrdrv.x7 | sg13_lv_nmos | 1.405 | ds | 1.45 | 0 |
+| xdut.xrdrv.x8 | sg13_lv_nmos | 1.405 | gd | 1.45 | 0 |
+| xdut.xl6.xm6 | sg13_lv_nmos | 1.404 | ds | 1.45 | 0 |
+| xdut.xl6.xm13 | sg13_lv_nmos | 1.404 | gd | 1.45 | 0 |
 | xdut.xrdrv.x5 | sg13_lv_pmos | 1.403 | gs | 1.45 | 0 |
-| xdut.xr1.xp2 | sg13_lv_pmos | 1.400 | gd | 1.45 | 0 |
-| xdut.xl4.xm6 | sg13_lv_nmos | 1.400 | ds | 1.45 | 0 |
-| xdut.xidle.xn0 | sg13_lv_nmos | 1.400 | ds | 1.45 | 0 |
-| xdut.xidle.xn1 | sg13_lv_nmos | 1.400 | ds | 1.45 | 0 |
+| xdut.xactive.xp2 | sg13_lv_pmos | 1.402 | ds | 1.45 | 0 |
+| xdut.xl4.xm6 | sg13_lv_nmos | 1.401 | ds | 1.45 | 0 |
 
 ## Junctions, and the cold fast corner
 
@@ -82,16 +83,16 @@ sg13g2_dlygate4sd1_1 -0.072 and 1.404 V. Fourteen of the shortest gave 1.10 to 1
 as the other pairs, because the kit's process specification is not readable here, and forward bias against 0.3 V,
 beyond which a junction injects into the substrate or well. It was run on the function testbench at vq = 3.3 V at
 ff_hot and at ff, -20 C, 1.32 V (`signoff sim signoff/long/crossings.toml function --corner ff_cold_high --at
-vq=3.3`), both at commit 497ec4b with the drawn core extracted.
+vq=3.3`), both with L6 and the drawn core extracted.
 
 | corner | MOS over a limit | worst thin oxide | worst junction |
 |---|---|---|---|
-| ff_hot | 12 of 524 | 1.491 V, xhold's upper nMOS drain to source | 0.444 V forward |
-| ff, -20 C, 1.32 V | 15 of 524 | 1.533 V, the same device, over 1.45 V for 109 ns of 470 ns | 0.488 V forward |
+| ff_hot | 11 of 540 | 1.489 V, the hold-off cell's range switch, gate to drain | 0.443 V forward |
+| ff, -20 C, 1.32 V | 15 of 540 | 1.526 V, xr4's upper pMOS, drain to source | 0.487 V forward |
 
-At -20 C the inner stack node of the clamp gate xhold (sg13g2_nand3_1) is kicked to -0.22 V when its top input
+At -20 C the inner stack node of the clamp gate xhold (sg13g2_nand3_1) is kicked to about -0.2 V when its top input
 falls, and leakage is too small there to pull it back before the next switching, so the device above it holds
-1.53 V for a quarter of the run. xr4, xcommand and xreset2, kit NOR and OR gates, show the same in their pMOS
-stacks at 1.52 to 1.53 V. The forward-biased junctions are those of the pump's precharge switches M31 and M32 in
+1.52 V for 108 ns of the 470 ns. xr4, xcommand and xreset2, kit NOR and OR gates, show the same in their pMOS
+stacks at 1.50 to 1.53 V. The forward-biased junctions are those of the pump's precharge switches M31 and M32 in
 their isolated p-well, whose top plates dip below vpre for about 3 ns of each clock period. They inject into that
 well, whose deep n-well is tied to vdd, not into the substrate. These remain open in `signoff/pending`.

@@ -1,7 +1,7 @@
 # Channel logic
 
-The channel's low-side logic is built from kit standard cells and the own `srlatch` cell (L1, L3 and two more
-latches, L4 and L5). Each set-reset latch is reset-dominant. The quench command is qcmd = gate + Q1·!Eq.
+The channel's low-side logic is built from kit standard cells and the own `srlatch` cell (L1, L3 and three more
+latches, L4, L5 and L6). Each set-reset latch is reset-dominant. The quench command is qcmd = gate + Q1·!Eq·!L6.
 
 | latch | set | reset | drives |
 |---|---|---|---|
@@ -10,6 +10,7 @@ latches, L4 and L5). Each set-reset latch is reset-dominant. The quench command 
 | L3 | qoff·seen | Er + gate | reset driver, reset delay, L1 reset |
 | L4 (armed) | Q3 | !qoff + gate | pass = !Q1·!gate·armed |
 | L5 (seen) | !qoff | Q3 | L3 set |
+| L6 (gate_seen) | gate | armed | quench command |
 
 The clamp is hold = Q1 + Q3 + gate + !armed + !reset_off, where reset_off comes from the reset driver and is high
 once its input is low and the reset nMOS gate is below the trip point of a NOR, so the channel is armed only with
@@ -27,7 +28,9 @@ started it.
 Gate blocks the set of L1 at once, through set1 and through the clamp, but clears L1 only after eighteen kit delay
 cells (sg13g2_dlygate4sd1_1). A photon detected just before gate rises therefore still gives a full count pulse,
 at least 1.45 ns wide at ff_hot and 3.45 ns at ss_cold in the gate bench, and a gate rising later in a count still
-ends it early.
+ends it early. L6 records that gate has been high since the channel was last armed and takes Q1 out of the
+quench command, so gate falling ends the quench at once, even while the delayed gate has not yet cleared L1.
+L6 is reset by armed, and until then the clamp keeps any photon from setting L1.
 
 The own latch computes qb = !((s·!r) + q) and q = !(r + qb). In each series pull-up the device on the output
 side is the one whose gate changes last (q for qb, qb for q), so the edges of s and of the inverted reset reach only
@@ -110,3 +113,17 @@ it: gate to armed in the gate bench went from 5.77 to 7.28 ns at tt. Clearing L1
 count was an RC delay old kept the pulse but, with the RC's spread of 2.6 from ff_hot to ss_cold, took gate to
 armed in a 1 ns window 0.5 ns after a photon to 11.87 ns at ss_cold and vq 3.3 V (`doc/design_review.rst`, G1 to
 G3).
+
+After a 1 ns Gate pulse rising 1 ns after a counted photon, Gate falling to armed took 10.11 ns at ss_cold with
+vq = 2.5 V in the gate bench, against a limit of 10 ns. Q1 held the quench command until the delayed gate cleared
+L1, about 2.8 ns after Gate fell at the slow corners, and only then did the quench turn off and the reset start.
+The bench's only 1 ns window had its photon 0.5 ns before Gate rose, inside the Gate setup time at ss_cold, so that
+photon was never counted and the window armed in 7.7 ns. The bench now also has a 1 ns window 1 ns after a photon
+that must be counted. L6 was tried in three forms. Set by gate·Q1 and reset by !Q1, it loaded q1b, delayed the
+count by 38 to 78 ps and put two more devices over 1.45 V at ff_hot with vq = 3.3 V. Reset by Q3, it was dropped
+unbuilt, because a Gate runt that set it without starting a quench would leave it set into the next count, which
+would then get no hold-off. Reset by armed, it is the form built. In the gate bench at ss_cold the new window
+now arms in 7.46 ns, and the slowest window, the 1 ns pulse without a counted photon, in 8.07 ns, with the
+narrowest count pulse 1.45 ns at ff_hot and 3.46 ns at ss_cold (`signoff sim signoff/bhiqa.toml gate --corner
+tt,ss_cold,ff_hot`). The function testbench at vq = 3.3 V puts 11 of 540 devices over a limit at ff_hot and 15
+at ff, -20 C, 1.32 V, against 12 and 15 of 524 before (`doc/stress.md`).
