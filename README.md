@@ -49,7 +49,7 @@ of its own in `doc/notes/`.
 
 ## Results
 
-The table below comes from `signoff run signoff/bhiqa.toml` in `.ci/run` on a fresh clone of commit 497ec4b,
+The table below comes from `signoff run signoff/bhiqa.toml` in `.ci/run` on a fresh clone of commit 2b4b770,
 with ControlS at 0.6 V, vq at 2.5 V and the bench diode of `benches/spad.spice` (0.5 pF, excess bias vq - 0.5 V, so
 2.0 V at 2.5 V). The five drawn cells (sense, lvlshift, hlshift, qdrv and rdrv) are simulated from their extracted
 netlists, and the hold-off cell, the reset cell, the latches and the glue gates from their schematics. The corners
@@ -62,28 +62,28 @@ operating point.
 | dead time, minimum hold-off and reset | at most 20 ns | 8.85 | 14.52 | 6.07 | channel |
 | onset to anode at 90% of the swing | at most 3 ns | 1.35 | 2.02 | 1.05 | channel |
 | onset to quench gate mid-swing | at most 1.2 ns | 0.84 | 1.12 | 0.69 | channel |
-| reset kick below ground | at most 30 mV | 14.4 | 12.7 | 16.9 | channel |
+| reset kick below ground | at most 30 mV | 14.5 | 12.7 | 16.9 | channel |
 | vq charge ratio | at most 1.5 | 1.12 | 1.23 | 1.10 | channel |
-| anode at the clamp release, worst of vq 1.5, 2.5, 3.3 V | at most 50 mV | -3.0 | -5.9 | -13.6 | channel |
+| anode at the clamp release, worst of vq 1.5, 2.5, 3.3 V | at most 50 mV | -3.1 | -5.9 | -13.7 | channel |
 | hold-off, short range, ControlQ 0 V | at most 10 ns | 3.62 | 6.05 | 2.34 | holdoff |
 | hold-off, short range, ControlQ vdd | at least 100 ns | 999 | 1598 | 723 | holdoff |
 | hold-off, long range, ControlQ 0 V | at most 100 ns | 16.0 | 25.8 | 10.8 | holdoff |
 | hold-off, long range, ControlQ vdd | at least 2000 ns | 4973 | 7741 | 3617 | holdoff |
 | hold-off at the 30 ns setting (0.62 V), mean of 30 mismatch samples | 28.5 to 31.5 ns | 30.10 | | | holdoff_30 |
 | same, sigma over mean | at most 12% | 2.10% | | | holdoff_30 |
-| Gate falling to armed, worst window | at most 10 ns | 5.77 | 8.06 | 3.75 | gate |
-| Gate falling to armed, 1 ns pulse 0.5 ns after a photon, vq 3.3 V | at most 10 ns | 5.76 | 10.09 (missed) | 3.74 | gate_pulse |
+| Gate falling to armed, worst window | at most 10 ns | 4.57 | 8.07 | 3.15 | gate |
+| Gate falling to armed, 1 ns pulse 0.5 ns after a photon, vq 3.3 V | at most 10 ns | 4.49 | 7.57 | 3.11 | gate_pulse |
 | counts for photons while Gate is high | 0 | 0 | 0 | 0 | gate |
 | counts for a photon 2 ns before a 1 ns Gate pulse and an armed one, vq 3.3 V | 0 errors | 0 | 0 | 0 | gate_pulse |
-| narrowest count pulse above 90% of vdd | at least 1 ns | 1.90 | 3.44 | 1.45 | gate |
-| photon at the armed instant, count delay against a prompt photon | at most 100 ps | 12.0 | 66.5 | 15.2 | arm_photon |
-| logic power at 10 Mcounts/s | at most 120 uW | 67.5 | | | power |
+| narrowest count pulse above 90% of vdd | at least 1 ns | 1.91 | 3.46 | 1.45 | gate |
+| photon at the armed instant, count delay against a prompt photon | at most 100 ps | 12.2 | 66.9 | 15.9 | arm_photon |
+| logic power at 10 Mcounts/s | at most 120 uW | 67.6 | | | power |
 | count errors in the photon train, vq 1.5, 2.5 and 3.3 V | 0 | 0 | 0 | 0 | function |
 | start-up faults, both supply orders, Gate high | 0 | 0 | 0 | 0 | startup |
 | vpass within 5% of its level after power-up, later supply order | at most 200 ns | 94 | 155 | 64 | sense_startup |
-| model against transistors, worst dead-time error | at most 10% | 2.56 | 3.54 | 2.14 | model |
-| count delay shift, 1 us rest against 40 Mcounts/s periodic | at most 50 ps (stretch) | 1.2 | | | rate_shift |
-| same, seeded Poisson train at 40 Mcounts/s against rested photons | at most 50 ps (stretch) | 3.1 | | | rate_poisson |
+| model against transistors, worst dead-time error | at most 10% | 2.57 | 3.55 | 2.13 | model |
+| count delay shift, 1 us rest against 40 Mcounts/s periodic | at most 50 ps (stretch) | 1.4 | | | rate_shift |
+| same, seeded Poisson train at 40 Mcounts/s against rested photons | at most 50 ps (stretch) | 3.7 | | | rate_poisson |
 | jitter, estimate from .noise at the sense node | at most 30 ps rms (stretch) | 0.25 | | | jitter |
 | reset cell, ControlR 0 V and vdd | at most 2.5 and 30 ns | 1.36, 9.61 | 2.24, 15.15 | 0.92, 6.74 | rdelay |
 | reset driver, 0.65 pF from vq to 50 mV | at most 2.5 ns | 1.01 | 1.83 | 0.72 | rdrv |
@@ -95,8 +95,7 @@ operating point.
 | hlshift lowest low-side node, worst vq | at least -0.1 V | -0.066 | -0.081 | -0.055 | hlshift |
 
 The sense margin is now taken from the avalanche's own peak, which at vq = 1.5 V lies below the lifted anode's,
-so it reads lower than before at that vq (`doc/notes/sense.md`). The one missed row, Gate to armed after a 1 ns
-pulse at ss_cold and vq 3.3 V, is open in `signoff/pending`.
+so it reads lower than before at that vq (`doc/notes/sense.md`).
 
 `signoff run signoff/crossings.toml` runs the block benches and the gate bench at five crossings of the
 specification's ranges (ss at 85 C and 1.08 V, ff at -20 C and 1.32 V, ff at 85 C and 1.08 V, ss at -20 C with bcs

@@ -73,16 +73,16 @@ a count pulse at least 1 ns wide above 90% of vdd, and Gate rising during a coun
 
 ## Electrical characteristics
 
-Rows of the specification, from `signoff run signoff/bhiqa.toml` in CI on a fresh clone of commit 497ec4b,
+Rows of the specification, from `signoff run signoff/bhiqa.toml` in CI on a fresh clone of commit 2b4b770,
 tabled by `make datasheet`. Each cell gives the worst value at that corner, over the quench supplies that the row names. The source column names the cells simulated from their extracted
 layout; every other cell of the channel is simulated from its schematic.
 
 <!-- begin specification rows -->
-<!-- written by tools/datasheet.py (make datasheet) from build/signoff/bhiqa of CI at 497ec4b; edit the generator, not this table -->
+<!-- written by tools/datasheet.py (make datasheet) from build/signoff/bhiqa of CI at 2b4b770; edit the generator, not this table -->
 
 | row | condition | limit | tt | ss_cold | ff_hot | unit | source |
 |---|---|---|---|---|---|---|---|
-| dead_time | avalanche onset to armed, minimum hold-off and reset, 2.5 V swing, 0.5 pF diode; extracted core | at most 20 | 8.847 | 14.52 | 6.068 | ns | extracted hlshift, lvlshift, qdrv, rdrv, sense |
+| dead_time | avalanche onset to armed, minimum hold-off and reset, 2.5 V swing, 0.5 pF diode; extracted core | at most 20 | 8.846 | 14.52 | 6.068 | ns | extracted hlshift, lvlshift, qdrv, rdrv, sense |
 | quench_edge | avalanche onset to anode at 90% of the 2.5 V swing; extracted core | at most 3 | 1.35 | 2.022 | 1.054 | ns | extracted hlshift, lvlshift, qdrv, rdrv, sense |
 | holdoff_short_min | short range, ControlQ = 0 V: hold-off at most 10 ns; schematic | at most 10 | 3.619 | 6.053 | 2.344 | ns | schematic |
 | holdoff_short_max | short range, ControlQ = logic supply: hold-off at least 100 ns; schematic | at least 100 | 999.1 | 1598 | 723.4 | ns | schematic |
@@ -90,29 +90,29 @@ layout; every other cell of the channel is simulated from its schematic.
 | holdoff_long_max | long range, ControlQ = logic supply: hold-off at least 2 us; schematic | at least 2000 | 4973 | 7741 | 3617 | ns | schematic |
 | holdoff_spread | untrimmed hold-off at the 30 ns setting of the short range: sigma over mean under mismatch; schematic | at most 0.12 | 0.02096 |  |  |  | schematic |
 | holdoff_30_setting | the 30 ns setting of ControlQ gives a mean hold-off of 30 ns over the same mismatch samples | 28.5 to 31.5 | 30.1 |  |  | ns | schematic |
-| gate_to_armed | Gate falling to armed, minimum reset; transistors | at most 10 | 5.772 | 8.06 | 3.752 | ns | extracted hlshift, lvlshift, qdrv, rdrv, sense |
+| gate_to_armed | Gate falling to armed, minimum reset; transistors | at most 10 | 4.574 | 8.07 | 3.15 | ns | extracted hlshift, lvlshift, qdrv, rdrv, sense |
 | gated_counts | count pulses for photons that arrive while Gate is high; transistors | at most 0 | 0 | 0 | 0 | counts | extracted hlshift, lvlshift, qdrv, rdrv, sense |
-| logic_power | both 1.2 V domains at 10 Mcounts/s periodic, minimum short-range hold-off, diode recharge excluded | at most 120 | 67.45 |  |  | uW | extracted hlshift, lvlshift, qdrv, rdrv, sense |
-| model_agreement | model against transistors: worst dead-time error at ControlQ 0 and 0.6 V in both ranges | at most 10 | 2.559 | 3.543 | 2.143 | % | model against transistors |
+| logic_power | both 1.2 V domains at 10 Mcounts/s periodic, minimum short-range hold-off, diode recharge excluded | at most 120 | 67.64 |  |  | uW | extracted hlshift, lvlshift, qdrv, rdrv, sense |
+| model_agreement | model against transistors: worst dead-time error at ControlQ 0 and 0.6 V in both ranges | at most 10 | 2.568 | 3.547 | 2.134 | % | model against transistors |
 | function_typical | whole channel, photon train with events in dead time and in a gate window: counts differ from the expected by this many | at most 0 | 0 |  |  | counts | extracted hlshift, lvlshift, qdrv, rdrv, sense |
 | function | the same whole-channel photon train at every corner | at most 0 | 0 | 0 | 0 | counts | extracted hlshift, lvlshift, qdrv, rdrv, sense |
 | startup | supplies ramped in either order with Gate high: states other than gated (quench on, reset off, pass off, no count), and no arm within 10 ns of Gate falling | at most 0 | 0 | 0 | 0 | faults | extracted hlshift, lvlshift, qdrv, rdrv, sense |
-| rate_shift | count-output delay shift between 1 and 40 Mcounts/s periodic | at most 50 | 1.167 |  |  | ps | extracted hlshift, lvlshift, qdrv, rdrv, sense |
+| rate_shift | count-output delay shift between 1 and 40 Mcounts/s periodic | at most 50 | 1.361 |  |  | ps | extracted hlshift, lvlshift, qdrv, rdrv, sense |
 | jitter | timing jitter of the count output, estimated from .noise at the sense node over the sense slope | at most 30 | 0.2527 |  |  | ps | extracted sense |
 <!-- end specification rows -->
 
 Rows of the project, from the same run.
 
 <!-- begin project rows -->
-<!-- written by tools/datasheet.py (make datasheet) from build/signoff/bhiqa of CI at 497ec4b; edit the generator, not this table -->
+<!-- written by tools/datasheet.py (make datasheet) from build/signoff/bhiqa of CI at 2b4b770; edit the generator, not this table -->
 
 | row | condition | limit | tt | ss_cold | ff_hot | unit | source |
 |---|---|---|---|---|---|---|---|
-| vq_charge | charge from vq in one count over 0.7 pF times (vq minus the anode voltage at the quench gate's mid-swing) | at most 1.5 | 1.118 | 1.226 | 1.105 |  | extracted hlshift, lvlshift, qdrv, rdrv, sense |
-| release_anode | anode voltage when the clamp releases at the end of the shortest reset, which arms the channel | at most 50 | -5.755 | -5.858 | -13.71 | mV | extracted hlshift, lvlshift, qdrv, rdrv, sense |
-| release_anode_vq | the same at the ends of the quench supply range, bench diode excess bias vq - 0.5 V | at most 50 | -3.043 | -6.843 | -13.63 | mV | extracted hlshift, lvlshift, qdrv, rdrv, sense |
-| quench_gate | avalanche onset to the quench pMOS gate at mid-swing, the budget that leaves the quench pMOS its share of the quench edge | at most 1.2 | 0.8371 | 1.124 | 0.6899 | ns | extracted hlshift, lvlshift, qdrv, rdrv, sense |
-| reset_kick | anode undershoot below ground after the reset nMOS turns off | at most 30 | 14.44 | 12.72 | 16.93 | mV | extracted hlshift, lvlshift, qdrv, rdrv, sense |
+| vq_charge | charge from vq in one count over 0.7 pF times (vq minus the anode voltage at the quench gate's mid-swing) | at most 1.5 | 1.119 | 1.226 | 1.105 |  | extracted hlshift, lvlshift, qdrv, rdrv, sense |
+| release_anode | anode voltage when the clamp releases at the end of the shortest reset, which arms the channel | at most 50 | -5.958 | -5.92 | -13.73 | mV | extracted hlshift, lvlshift, qdrv, rdrv, sense |
+| release_anode_vq | the same at the ends of the quench supply range, bench diode excess bias vq - 0.5 V | at most 50 | -3.089 | -6.957 | -13.66 | mV | extracted hlshift, lvlshift, qdrv, rdrv, sense |
+| quench_gate | avalanche onset to the quench pMOS gate at mid-swing, the budget that leaves the quench pMOS its share of the quench edge | at most 1.2 | 0.837 | 1.124 | 0.69 | ns | extracted hlshift, lvlshift, qdrv, rdrv, sense |
+| reset_kick | anode undershoot below ground after the reset nMOS turns off | at most 30 | 14.48 | 12.7 | 16.9 | mV | extracted hlshift, lvlshift, qdrv, rdrv, sense |
 | sense_margin | sense node peak minus the trip point of det, bench diode into the sense cell with the pass switch on | at least 0.2 | 0.5585 | 0.4818 | 0.6427 | V | extracted sense |
 | sense_headroom | vdd minus the sense node peak, with the anode lifted to vq | at least 0 | 0.08107 | 0.06108 | 0.09162 | V | extracted sense |
 | sense_train_margin | sense node peak at the last of ten photons at 10 Mcounts/s minus the trip point of det, pass and clamp cycled as in the channel | at least 0.2 | 0.4131 | 0.3581 | 0.4856 | V | extracted sense |
@@ -125,11 +125,11 @@ Rows of the project, from the same run.
 | reset_discharge | reset driver moves 0.65 pF from vq to 50 mV | at most 2.5 | 1.014 | 1.825 | 0.718 | ns | extracted rdrv |
 | reset_min | reset cell at ControlR = 0 V | at most 2.5 | 1.359 | 2.243 | 0.9172 | ns | schematic |
 | reset_max | reset cell at ControlR = logic supply | at most 30 | 9.613 | 15.15 | 6.737 | ns | schematic |
-| rate_shift_poisson | count delay of armed photons in a seeded Poisson train at 40 Mcounts/s against rested photons | at most 50 | 3.122 |  |  | ps | extracted hlshift, lvlshift, qdrv, rdrv, sense |
-| arm_shift | count delay of a photon at the armed instant against that of a prompt photon, either sign | at most 100 | 12 | 66.46 | 15.23 | ps | extracted hlshift, lvlshift, qdrv, rdrv, sense |
-| count_width | narrowest count pulse above 90% of vdd, photons up to 2 ns before a Gate rise included | at least 1 | 1.896 | 3.435 | 1.447 | ns | extracted hlshift, lvlshift, qdrv, rdrv, sense |
+| rate_shift_poisson | count delay of armed photons in a seeded Poisson train at 40 Mcounts/s against rested photons | at most 50 | 3.729 |  |  | ps | extracted hlshift, lvlshift, qdrv, rdrv, sense |
+| arm_shift | count delay of a photon at the armed instant against that of a prompt photon, either sign | at most 100 | 12.15 | 66.88 | 15.92 | ps | extracted hlshift, lvlshift, qdrv, rdrv, sense |
+| count_width | narrowest count pulse above 90% of vdd, photons up to 2 ns before a Gate rise included | at least 1 | 1.906 | 3.461 | 1.455 | ns | extracted hlshift, lvlshift, qdrv, rdrv, sense |
 | function_vq | the whole-channel photon train at the ends of the quench supply range, bench diode excess bias vq - 0.5 V | at most 0 | 0 | 0 | 0 | counts | extracted hlshift, lvlshift, qdrv, rdrv, sense |
-| gate_pulse_armed | Gate falling to armed after a 1 ns Gate pulse 0.5 ns after a photon, the slowest window of the gate bench, at the top of the quench supply range | at most 10 | 5.76 | 10.09 | 3.742 | ns | extracted hlshift, lvlshift, qdrv, rdrv, sense |
+| gate_pulse_armed | Gate falling to armed after a 1 ns Gate pulse 0.5 ns after a photon, the slowest window of the gate bench, at the top of the quench supply range | at most 10 | 4.488 | 7.566 | 3.114 | ns | extracted hlshift, lvlshift, qdrv, rdrv, sense |
 | gate_pulse_counts | a photon 2 ns before a 1 ns Gate pulse and a later armed photon each counted once | at most 0 | 0 | 0 | 0 | counts | extracted hlshift, lvlshift, qdrv, rdrv, sense |
 <!-- end project rows -->
 
@@ -284,7 +284,7 @@ off, but the margin at ff_hot is 0.19 ns, so ControlR of 0.4 V covers a 0.5 pF d
 
 Gate blocks a new count at once, before the detection of a photon that came just ahead of it has reached L1,
 and a photon right after Gate falls meets a diode that the quench still holds below breakdown. In `make
-gate_timing` (drawn core extracted, vq = 2.5 V, ControlQ and ControlR at 0 V, at commit b811382) photons came
+gate_timing` (drawn core extracted, vq = 2.5 V, ControlQ and ControlR at 0 V, at commit 2b4b770) photons came
 0.2 to 1.0 ns before Gate rose and 0.5 to 6 ns after it fell, in 10 ns windows:
 
 | | tt | ss_cold | ff_hot |

@@ -27,7 +27,7 @@ started it.
 
 Gate blocks the set of L1 at once, through set1 and through the clamp, but clears L1 only after eighteen kit delay
 cells (sg13g2_dlygate4sd1_1). A photon detected just before gate rises therefore still gives a full count pulse,
-at least 1.45 ns wide at ff_hot and 3.45 ns at ss_cold in the gate bench, and a gate rising later in a count still
+at least 1.45 ns wide at ff_hot and 3.46 ns at ss_cold in the gate bench, and a gate rising later in a count still
 ends it early. L6 records that gate has been high since the channel was last armed and takes Q1 out of the
 quench command, so gate falling ends the quench at once, even while the delayed gate has not yet cleared L1.
 L6 is reset by armed, and until then the clamp keeps any photon from setting L1.
