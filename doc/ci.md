@@ -70,9 +70,10 @@ with every core busy, which is close to CPU time.
 | all | | 255 | 21,209 | 265 | 9,722 |
 
 The block testbenches fell by five to twenty times and the whole-channel ones by at most a third. Every
-whole-channel run evaluates 455 transistors at each of 50,000 to 100,000 Newton iterations, of which the Gate delay
-of L1 holds 144 (`doc/notes/channel.md`), and starts from a 400 ns power-up transient with the vpass pump's ring
-running, 15 to 30 s of each run.
+whole-channel run evaluates 534 transistors (the gate testbench's channel at tt with the drawn core extracted, at
+2b4b770) at each of 50,000 to 100,000 Newton iterations, of which the Gate delay of L1 holds 144
+(`doc/notes/channel.md`), and starts from a 400 ns power-up transient with the vpass pump's ring running, 15 to
+30 s of each run.
 
 ## Changes
 
