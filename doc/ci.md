@@ -9,16 +9,20 @@ simulation CPU time of `make check` at most one sixth of that of commit 5379182,
 
 ## Figures
 
-Both commits were run on a fresh clone with an empty HOME on the same 8-core machine in one session, the first
-while other simulations shared the machine.
+Each commit was run on a fresh clone with an empty HOME on the same 8-core machine, the first while other
+simulations shared the machine. 590b96e was run held to two cores under `/usr/bin/time -v`, with the locked
+limits beside the clone, and its CPU time is that of the whole `.ci/run`. Its all-cores figure is that of
+2b4b770, which has the same netlists and testbenches.
 
 | commit | `make check` CPU, user + system (s) | all cores, wall | two cores (`taskset -c 0,1`), wall |
 |---|---|---|---|
 | 5379182 | 18,856 | 54 min 9 s | not run |
-| 497ec4b | 9,540 | 30 min 26 s | TWO_CORE |
+| 497ec4b | 9,540 | 30 min 26 s | not run |
+| 590b96e | 7,276 | 21 min | 61 min 59 s |
 
-The CPU time is half that of 5379182, not a sixth, so the budget is not met and stays open in `signoff/pending`
-with these figures. Every row, corner, crossing, vq point, sample and fault of 5379182 is still judged, and new
+The CPU time is 0.39 of that of 5379182, not a sixth, and two cores take 62 minutes, over the 60 of the budget,
+so on a machine three times slower `.ci/run` would exceed CI's hard limit of 120 minutes. The budget is not met
+and stays open in `signoff/pending` with these figures. Every row, corner, crossing, vq point, sample and fault of 5379182 is still judged, and new
 rows were added (gate_pulse_armed, gate_pulse_counts, release_anode, release_anode_vq, vpass_startup).
 
 ## Where the time goes
